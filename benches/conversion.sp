@@ -1,0 +1,97 @@
+OCAST conversion bench: one conversion of the whole macro with its controller
+* ============================================================================
+* conversion.sp           One whole conversion at one skew
+* ============================================================================
+
+.include blocks.spice
+
+.param skew  = 0.4n
+.param first = 10n
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* The replica pair and the bench drivers have supplies of their own, so that
+* avdd carries the macro and its reference source alone.
+Vavdd  avdd  0 {vdd}
+Vrep   rep   0 {vdd}
+Vbench bench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Clocks and reference
+* ----------------------------------------------------------------------------
+
+Vclk1  clk1_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
+Vclk2  clk2_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
+Xdrv1  bench clk1_src clk1 bench_driver
+Xdrv2  bench clk2_src clk2 bench_driver
+
+Xiref  avdd bench iref bench_iref
+
+* ----------------------------------------------------------------------------
+* Macro and controller
+* ----------------------------------------------------------------------------
+
+Xdut   avdd 0 clk1 clk2 iref pd_in rst_in dout ocast_analog
+
+Vrstn  rstn_src  0 PULSE(0 {dvdd} 5n 100p 100p 1 2)
+Vstart start_src 0 PULSE(0 {dvdd} 12n 100p 100p 1 2)
+
+Ain    [dout start_src rstn_src clk1] [dout_d start_d rstn_d clk1_d] to_logic
+Actrl  [dout_d start_d rstn_d clk1_d] [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] controller
+Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 count4 count3 count2 count1 count0 ready rst_in pd_in] to_analog
+
+* Vectors run from the most significant bit, as ocast_cosim.sv lists them.
+.model to_logic   adc_bridge (in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
+.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ocast_cosim.vvp"] delay=100p)
+.model to_analog  dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
+
+* ----------------------------------------------------------------------------
+* Replica pair for tau
+* ----------------------------------------------------------------------------
+
+* The replica selects are complementary, as in the macro, and change every clock at 60 ns, while every input is low.
+Vsel   sel_src 0 PULSE(0 {vdd} {first+60n} 100p 100p 99.9n 200n)
+XS1    rep_sel1 sel_src  rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
+XS2    rep_sel1 sel_src  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XS3    rep_sel2 rep_sel1 rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
+XS4    rep_sel2 rep_sel1 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+Xrbias rep 0 rep_iref 0 rep rep rep rep_idly1 rep_idly2          ocast_bias
+Xriref rep bench rep_iref bench_iref
+Xrp1   rep 0 clk1 0 rep rep_sel1 rep_idly1 rep_out1 rep_late1      ocast_path
+Xrp2   rep 0 clk2 0 rep rep_sel2 rep_idly2 rep_out2 rep_late2      ocast_path
+Xrpfd  rep 0 rep_out1 rep_out2 0 rep_up rep_dn                    ocast_pfd
+Xrstb  rep 0 rep_late1 rep_late2 0 rep_strobe                     ocast_strobe
+XWr1   rep_out1   0 cparasitic c=5f
+XWr2   rep_out2   0 cparasitic c=5f
+XWr3   rep_late1  0 cparasitic c=5f
+XWr4   rep_late2  0 cparasitic c=5f
+XWr5   rep_up     0 cparasitic c=15f
+XWr6   rep_dn     0 cparasitic c=15f
+XWr7   rep_strobe 0 cparasitic c=20f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(clk1) v(clk2) v(rep_sel1) v(rep_sel2) v(rep_out1) v(rep_out2) v(pd_in) v(rst_in) v(ready) v(dout)
+.save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) i(vavdd)
+.save v(xdut.xcore.outa) v(xdut.xcore.outb)
+
+* A whole conversion holds about 400 devices over 84 clocks, so the relative
+* tolerance is eased to 1e-3 to keep one conversion near 17 minutes. Gear
+* integration stopped with a time step too small at 6.2 us, trapezoidal did not.
+.options method=trap reltol=1e-3
+
+.control
+tran 1n 8.5u 0 10n
+let i_avdd = i(vavdd)
+let outa = v(xdut.xcore.outa)
+let outb = v(xdut.xcore.outb)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.dat clk1 clk2 rep_sel1 rep_sel2 rep_out1 rep_out2 pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6 i_avdd outa outb
+.endc
+.end

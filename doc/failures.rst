@@ -1,0 +1,125 @@
+======================
+OCAST design failures
+======================
+
+1. Blocks
+=========
+
+Each failure below was met while a block was designed at its own bench. The
+cause is given first and then the fix now in the circuit.
+
+1.1 Reference mirror
+--------------------
+
+A plain mirror of 4 um length gave about 10 % error at a 0.7 V output,
+because its Early voltage is only about 4 V. Each branch is now a
+self-cascoded unit, and every output holds within about 2 % of 2.5 uA.
+
+1.2 Op-amp gain at 0.15 V
+-------------------------
+
+An NMOS output device at 0.15 V has a gm/gds of only 7 to 15 at ff_hot, and
+cascoding the first-stage load then needed that stage's output above 0.25 V,
+which conflicts with a weak-inversion output device. The gain was 56 to
+58 dB. A folded-cascode first stage now drives a PMOS output device, with a
+weak-inversion NMOS sink at the output, and the gain is 74 to 82 dB.
+
+1.3 Op-amp current
+------------------
+
+Long weak-inversion NMOS sinks mirrored 27 to 49 % high, because of their
+different drain voltages and finger counts, and the op-amp drew 32 uA. They
+were resized by simulation to 24.3 uA, and the nulling resistor was raised to
+21 kOhm to recover the phase margin.
+
+1.4 Phase margin in reset
+-------------------------
+
+In reset the vcm node (25 kOhm and 2 pF) behind the 4 pF plate forms a
+pole-zero pair that costs up to 30 degrees, and the margin was 49 degrees at
+tt. A 10 kOhm rppd in series with the plate switch isolates that pole, and
+the worst margin is now 64 degrees.
+
+1.5 Virtual-ground bump
+-----------------------
+
+Above its unity-gain frequency the op-amp's output impedance is about its
+nulling resistor, so the output followed inm and inm rose 55 mV in a 2.5 ns
+pulse, leaving the leg current about 6 % low. A 1.5 pF cap_cmim from inm to
+avss now holds the bump to 11 mV in a 2 ns pulse.
+
+1.6 Leg sequencer
+-----------------
+
+The first sequencer was a NOR latch cleared by its own RC timer. That is a
+negative-feedback loop, and at ss_cold it settled at a middle level with the
+dump switch half on. The timer now has no feedback path: the drive gate
+charges it and a weak long device empties it.
+
+Long inverter chains and a weakly driven timer then lost the dump phase for
+0.1 ns pulses, adding 1.5 fC. The drive path is now three inverters, the
+timer is charged straight from the drive gate, and a ratioed rest gate rises
+slowly.
+
+1.7 Leg intercept
+-----------------
+
+The far end floats near avdd in the gap between drive and dump, which left
+0.4 to 1.6 fC at zero width. A 1.4 um dump device, whose release charge
+cancels it, brings the intercept to 0.07 fC at tt and 0.45 fC at ss_cold.
+
+1.8 Delay-cell bias
+-------------------
+
+With the power-down switch under the starving device, the channel that forms
+at each rising edge pulled the bias node down by 0.14 V and the delay grew to
+15 ns. An NMOS dummy on the input, whose channel vanishes as the input rises,
+now returns that charge.
+
+The same channel charge lifts the delay node about 0.45 V above avdd at each
+edge. This fixed part of the delay grows with the supply and already offsets
+most of the larger swing, so a large resistor share made tau fall with the
+supply. The resistor now supplies only about 10 % of the starving current.
+
+An NMOS series switch in the fixed branch, and later a 10 um PMOS mirror,
+left saturation at 1.08 V, and tau fell with the supply. The switch was
+removed and the mirror devices are 8 um long and wider.
+
+1.9 Detector overlap
+--------------------
+
+The overlap of up and dn comes from gate delays alone, which vary about 2.1
+times between ff_hot and ss_cold, while the intended window of 100 to 200 ps
+is a factor of 2. Removing a four-inverter chain and widening the reset path
+brought tt from 500 ps to 167 ps, but ss_cold is 250 ps. This is not a
+specification row. A delay that varies less over corners, such as a small
+rppd RC, would be needed to fit every corner.
+
+1.10 Comparator offset
+----------------------
+
+The first StrongARM had a 38 um2 input pair under a strong tail, so the pair
+ran in strong inversion with a gain of only about 3.5 before the latch took
+over, and the offset sigma over 20 samples was 2.59 mV. Delaying the tail
+behind the reset switches and enlarging the latch pairs gave 0.9 to 1.2 mV.
+A long current-limiting tail puts the 77 um2 pair in weak inversion, and the
+sigma is now 0.41 mV. The decision takes 11.5 ns, within the 40 ns strobe.
+
+While the strobe is high, the weak tail keeps charging the pair's gate
+capacitance, about 0.45 pF a side, through the integrator outputs. The
+comparator averages 9.5 uA at tt. The charge returns when the comparator
+resets.
+
+2. Benches
+==========
+
+2.1 Conversion run time
+-----------------------
+
+The first conversion at typical with reltol 1e-4 and a 1 ns step limit had
+not finished after 12 minutes. A 1 us run took 350 s at about 35 ms a time
+point, most of it in device evaluation (about 10 us for each PSP MOS
+evaluation). The XSPICE bridges of the controller double the time points at
+every clock edge, even with only the dout bridge present, and the replica
+pair adds half the devices again. The conversion-type benches now ease the
+relative tolerance to 1e-3 and the step limit to 10 ns.

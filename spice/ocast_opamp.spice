@@ -1,0 +1,58 @@
+* ============================================================================
+* ocast_opamp.spice       PMOS-input two-stage Miller op-amp
+* ============================================================================
+
+.subckt ocast_opamp avdd avss inp inm out ibias pd pdb
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+XM1  ibias    ibias   avdd   avdd  sg13_lv_pmos w=4u   l=2u    ng=1   $ diode, takes 2.5 uA
+XM2  tail     ibias   avdd   avdd  sg13_lv_pmos w=8u   l=2u    ng=2   $ tail, 5 uA
+XM3  cascode  ibias   avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ reference feed, 1.25 uA
+
+* One branch sets both the sink gates and, one diode higher, the cascode gates.
+XM4  cascode  cascode nbias  avss  sg13_lv_nmos w=2u   l=2u    ng=1   $ cascode bias diode
+XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=4u    ng=2   $ sink reference diode
+
+* ----------------------------------------------------------------------------
+* Folded-cascode input stage
+* ----------------------------------------------------------------------------
+
+* The stage is folded so that its output sits near avdd - 0.45 V and drives
+* a PMOS output device; the NMOS sink at the output then keeps its gain at
+* 0.15 V, which an NMOS gain device cannot.
+XM6  fold1    inm     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
+XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
+XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA
+XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA
+XM10 mirror   cascode fold1  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
+XM11 first    cascode fold2  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
+XM12 mirror   mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load diode, 1 uA
+XM13 first    mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load
+
+* ----------------------------------------------------------------------------
+* Output stage and compensation
+* ----------------------------------------------------------------------------
+
+* The nulling resistor is about four times 1/gm of the output device, so the
+* zero sits in the left half-plane and lends phase in both integrator states;
+* much larger values flatten the loop gain near 0 dB at ss_cold.
+XM14 out      first   avdd   avdd  sg13_lv_pmos w=40u  l=1u    ng=8   $ 13.5 uA, weak inversion for gm
+XM15 out      nbias   avss   avss  sg13_lv_nmos w=56u  l=4u    ng=8   $ weak inversion, saturated at 0.15 V
+XR1  first    zero    avss   rppd  w=0.5u l=40u b=0                  $ 21 kOhm, zero near 20 MHz
+XC1  zero     out     cap_cmim w=20u l=20u                             $ 0.6 pF, unity gain near 10 MHz
+
+* ----------------------------------------------------------------------------
+* Power-down switches
+* ----------------------------------------------------------------------------
+
+XM16 ibias    pdb     avdd   avdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   $ bias gates to avdd
+XM17 nbias    pd      avss   avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ sink gates to avss
+XM18 cascode  pd      avss   avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ cascode gates to avss
+XM19 mirror   pdb     avdd   avdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   $ load gates to avdd
+XM20 first    pdb     avdd   avdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   $ output gate to avdd
+XM21 out      pd      avss   avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ output to avss
+
+.ends ocast_opamp

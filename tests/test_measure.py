@@ -1,0 +1,166 @@
+# ============================================================================
+# test_measure.py         Tau, count and current extraction
+# ============================================================================
+
+import pytest
+
+import measure
+import waveforms
+
+LEVEL = waveforms.VDD / 2
+
+
+def table(tmp_path, signals, name="case.dat"):
+    path = tmp_path / name
+    waveforms.write(path, signals, "test case")
+    return measure.read_table(path)
+
+
+# ----------------------------------------------------------------------------
+# Edges and skew
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("skew", [300e-12, -300e-12, 800e-12, -800e-12, 0.0])
+def test_pin_skew_sign_and_size(tmp_path, skew):
+    signals = {"clk1": waveforms.clock(0.0, 8), "clk2": waveforms.clock(skew, 8)}
+    assert measure.pin_skew(table(tmp_path, signals), LEVEL) == pytest.approx(skew, abs=0.5e-12)
+
+
+def test_crossing_is_interpolated():
+    import numpy
+    time = numpy.array([0.0, 1.0, 2.0])
+    value = numpy.array([0.0, 1.0, 1.0])
+    assert measure.crossings(time, value, 0.25)[0] == pytest.approx(0.25)
+    assert len(measure.crossings(time, value, 0.25, rising=False)) == 0
+
+
+# ----------------------------------------------------------------------------
+# Replica tau
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau1, tau2", [(1.0e-9, 1.04e-9), (1.04e-9, 1.0e-9)])
+def test_tau_from_replica_pair(tmp_path, tau1, tau2):
+    found = measure.path_tau(table(tmp_path, waveforms.conversion(400e-12, 45, tau1=tau1, tau2=tau2)), LEVEL)
+    assert found["tau1"] == pytest.approx(tau1, abs=0.5e-12)
+    assert found["tau2"] == pytest.approx(tau2, abs=0.5e-12)
+    assert found["tau"] == pytest.approx((tau1 + tau2) / 2, abs=0.5e-12)
+    assert found["direct_skew"] == pytest.approx(15e-12, abs=0.5e-12)
+
+
+def test_tau_needs_both_select_states(tmp_path):
+    signals = waveforms.conversion(0.0, 32)
+    signals["rep_sel2"] = waveforms.Signal()
+    with pytest.raises(measure.MeasureError, match="select state"):
+        measure.path_tau(table(tmp_path, signals), LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Conversion figures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("skew, ones", [(400e-12, 45), (-400e-12, 19), (0.0, 32), (800e-12, 57), (-800e-12, 7)])
+def test_conversion_count_and_error(tmp_path, skew, ones):
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(skew, ones)), LEVEL)
+    ideal = 32 * (1 + skew / 1.02e-9)
+    assert found["count"] == ones
+    assert found["count_error"] == pytest.approx(ones - ideal, abs=0.01)
+    assert found["skew_ps"] == pytest.approx(skew * 1e12, abs=0.5)
+    assert found["tau_ps"] == pytest.approx(1020, abs=0.5)
+
+
+def test_supply_current_counts_the_spikes(tmp_path):
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, current=80e-6)), LEVEL)
+    assert found["iavdd_ua"] == pytest.approx(90.0, abs=0.2)
+
+
+@pytest.mark.parametrize("outa, outb", [(0.18, 0.25), (0.25, 0.18)])
+def test_lowest_output_in_both_orders(tmp_path, outa, outb):
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, outa_low=outa, outb_low=outb)), LEVEL)
+    assert found["out_min_v"] == pytest.approx(0.18, abs=1e-6)
+
+
+def test_release_to_ready(tmp_path):
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32)), LEVEL)
+    assert found["ready_us"] == pytest.approx((16.5 + 63) * 0.1 + 0.001, abs=1e-4)
+
+
+def test_controller_count_must_match_dout(tmp_path):
+    signals = waveforms.conversion(0.0, 32, controller_count=33)
+    with pytest.raises(measure.MeasureError, match="counted 33"):
+        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+
+
+def test_no_ready_fails(tmp_path):
+    signals = waveforms.conversion(0.0, 32)
+    signals["ready"] = waveforms.Signal()
+    with pytest.raises(measure.MeasureError, match="ready never rose"):
+        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Wake and swap
+# ----------------------------------------------------------------------------
+
+def test_wake_step_and_first_error(tmp_path):
+    found = measure.wake_figures(table(tmp_path, waveforms.conversion(400e-12, 45, conversions=2)), LEVEL)
+    assert found["count_step"] == 0
+    assert found["count_first"] == 45
+    assert found["first_error"] == pytest.approx(45 - 32 * (1 + 0.4 / 1.02), abs=0.01)
+
+
+@pytest.mark.parametrize("resets", [(16, 20), (20, 16)])
+def test_wake_ready_is_the_later_of_two(tmp_path, resets):
+    signals = waveforms.conversion(0.0, 32, conversions=2, reset_clocks=resets)
+    found = measure.wake_figures(table(tmp_path, signals), LEVEL)
+    assert found["ready_us"] == pytest.approx((20 + 0.5 + 63) * 0.1 + 0.001, abs=1e-4)
+
+
+def test_swapped_counts_sum(tmp_path):
+    found = measure.swap_figures(table(tmp_path, waveforms.swap(400e-12, 45, 20)), LEVEL)
+    assert (found["count_direct"], found["count_swapped"], found["count_sum"]) == (45, 20, 65)
+
+
+def test_swap_needs_both_macros(tmp_path):
+    signals = waveforms.swap(400e-12, 45, 19)
+    signals["swap_ready"] = waveforms.Signal()
+    with pytest.raises(measure.MeasureError, match="swap_count"):
+        measure.swap_figures(table(tmp_path, signals), LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, words", [("garbled.dat", "not a number"), ("short_row.dat", "2 values")])
+def test_broken_tables_fail(name, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_table(waveforms_path(name))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_missing_vector_fails(tmp_path):
+    signals = waveforms.conversion(0.0, 32)
+    del signals["outb"]
+    with pytest.raises(measure.MeasureError, match="no vector outb"):
+        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+
+
+def test_command_line_fails_on_broken_input(capsys):
+    assert measure.main(["conversion", str(waveforms_path("garbled.dat")), "--vdd", "1.2"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    waveforms.write(tmp_path / "conversion.dat", waveforms.conversion(400e-12, 45), "test case")
+    assert measure.main(["conversion", str(tmp_path / "conversion.dat"), "--vdd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert int(printed["count"]) == 45
+
+
+def waveforms_path(name):
+    from pathlib import Path
+    return Path(waveforms.__file__).parent / name
