@@ -4,7 +4,8 @@ OCAST opamp_loop bench: op-amp loop gain with its integrator load
 * ============================================================================
 
 * The loop cannot be broken inside ocast_integrator, so the load below copies
-* its switch, resistor and capacitor sizes. Keep them in step with that file.
+* its switch, resistor and capacitor sizes, and the comparator's isolation
+* network from ocast_core. Keep them in step with those files.
 
 .include ../spice/ocast_bias.spice
 .include ../spice/ocast_vcm.spice

@@ -110,6 +110,27 @@ capacitance, about 0.45 pF a side, through the integrator outputs. The
 comparator averages 9.5 uA at tt. The charge returns when the comparator
 resets.
 
+1.11 Comparator kick on the virtual grounds
+------------------------------------------
+
+The first assembled offset bench read -24 to -38 ps at zero skew with no
+mismatch, and the first whole conversion at +0.4 ns counted 1.2 below the
+ideal. The virtual grounds swung by up to 140 mV at every rising edge. The
+strobe fell with the delayed clocks, just as the legs began to drive and
+dump, and the StrongARM's 77 um2 input pair kicked about 90 fC into each
+integrator output at its reset. Through the 4 pF capacitor that step moved
+the virtual ground, so the legs' drive and dump currents changed, and
+differently on the two sides.
+
+The strobe is now a one-shot of about 26 ns from the fall of both delayed
+clocks, so the reset kick lands in the quiet half of the clock, and each
+comparator input sits behind 10 kOhm and 2 pF, so the kick reaches the
+op-amp as a slow current. The zero-skew offset of the nominal sample fell
+to -3.1 ps (offset bench at tt). The network costs phase margin, 52 degrees
+at ff_hot against 64 without it. A network of 20 kOhm and 1 pF with the same
+time constant gave 57 degrees but an offset of -29.6 ps, because the kick
+then moves the comparator's inputs twice as far, so it was not kept.
+
 2. Benches
 ==========
 
@@ -122,4 +143,23 @@ point, most of it in device evaluation (about 10 us for each PSP MOS
 evaluation). The XSPICE bridges of the controller double the time points at
 every clock edge, even with only the dout bridge present, and the replica
 pair adds half the devices again. The conversion-type benches now ease the
-relative tolerance to 1e-3 and the step limit to 10 ns.
+relative tolerance to 1e-3 and the step limit to 10 ns, and one conversion
+at typical takes about 17 minutes on one core.
+
+2.2 Time step too small
+-----------------------
+
+With gear integration at a relative tolerance of 1e-3 the conversion at
++0.4 ns stopped at 6.17 us with a time step too small, and it stopped at the
+same place with a tighter truncation tolerance. Trapezoidal integration ran
+the whole conversion in the same time, with and without a 1 TOhm shunt on
+every node, so the conversion-type benches use it.
+
+2.3 Replica selects
+-------------------
+
+The first replica pair took one select for both paths, so both were delayed
+in the same clock, where the macro always delays one path and not the other.
+Its tau read 973 ps against 1005 ps from the path bench, which moves the
+ideal count at 0.8 ns by about 0.8. The replica selects are now
+complementary, as in the macro.
