@@ -45,7 +45,7 @@ Aout   [s6_d s5_d s4_d s3_d s2_d s1_d s0_d sready_d srst_d spd_d
 +       count6 count5 count4 count3 count2 count1 count0 ready rst_in pd_in] to_analog
 
 .model to_logic    adc_bridge (in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
-.model controllers d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ocast_cosim_pair.vvp"] delay=100p)
+.model controllers d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ocast_cosim_pair.vvp"] delay=1n)
 .model to_analog   dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
 
 * ----------------------------------------------------------------------------

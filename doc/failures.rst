@@ -131,6 +131,19 @@ at ff_hot against 64 without it. A network of 20 kOhm and 1 pF with the same
 time constant gave 57 degrees but an offset of -29.6 ps, because the kick
 then moves the comparator's inputs twice as far, so it was not kept.
 
+1.12 Gain error from short overlap pulses
+-----------------------------------------
+
+The first whole conversions at tt counted 7, 44 and 57 at -0.8, +0.4 and
++0.8 ns, errors of +1.27, -1.17 and -1.38 that grow with the skew. The loop
+behaved as if tau were 1.024 ns, 5 % above the replica's 0.973 ns. Each leg
+receives the detector overlap on every clock, and at 130 to 170 ps the
+pulse from the detector is too short for the leg to deliver its straight-line
+charge, so the overlap charge no longer cancels between the legs. Two small
+inverters and a 10 fF capacitor in the detector's reset path stretch the
+overlap to 343 ps at tt, 430 ps at ss_cold and 272 ps at ff_hot, so every
+pulse lies on the leg's straight line.
+
 2. Benches
 ==========
 
@@ -154,6 +167,17 @@ With gear integration at a relative tolerance of 1e-3 the conversion at
 same place with a tighter truncation tolerance. Trapezoidal integration ran
 the whole conversion in the same time, with and without a 1 TOhm shunt on
 every node, so the conversion-type benches use it.
+
+The conversion at zero skew then stopped in the same way at 4.2006 us, at
+the same time in every repeat. Hysteresis on the dout bridge alone, a
+femtosecond time precision in the controller and a smaller minimum
+breakpoint all stopped there too. A controller output delay of 1 ns in
+d_cosim (its default) in place of 100 ps, a bridge input delay of 1 ns, or
+tighter absolute and charge tolerances each ran past it. The benches use the
+1 ns controller delay, which moves every controller line 1 ns after its
+clock edge and nothing else. Hysteresis on the clock bridge is not usable:
+the unknown state between its thresholds makes two rising edges in Icarus
+and the controller counts each clock twice.
 
 2.3 Replica selects
 -------------------

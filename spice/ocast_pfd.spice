@@ -78,15 +78,24 @@ XM52  dn       drive_b  avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * Reset with delay
 * ----------------------------------------------------------------------------
 
-* The gate delays of this path set the overlap of up and dn (100 to 200 ps).
+* The gate delays of this path set the overlap of up and dn.
 XM53  both     q_a      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ both flip-flops set
 XM54  both     q_b      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XM55  both     q_a      stack6   avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM56  stack6   q_b      avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
-XM57  rst      both     avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ reset or held
+* Two small inverters stretch the overlap to about 300 ps at tt. The legs
+* then never see a pulse so short that its charge falls off the straight
+* line, which in a whole conversion showed as a 5 % gain error.
+XM77  both_n   both     avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ overlap stretch
+XM78  both_n   both     avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XC1   both_n   avss     cap_cmim w=2.6u l=2.6u                             $ 10 fF
+XM79  both_late both_n  avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XM80  both_late both_n  avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+XM57  rst      both_late avdd    avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ reset or held
 XM58  rst      releaseb avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XM59  rst      both     stack7   avss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XM59  rst      both_late stack7  avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM60  stack7   releaseb avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM61  rstb     rst      avdd     avdd  sg13_lv_pmos w=3u    l=0.13u ng=2   $ drives six gates
 XM62  rstb     rst      avss     avss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
