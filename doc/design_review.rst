@@ -60,8 +60,9 @@ The following table lists the findings of the first round.
      - Serious
      - The integrator reset stores each op-amp's offset on its capacitor,
        and the comparator input pair is sized for 0.7 mV sigma.
-     - comparator bench over 20 seeds; recorded mismatch conversions at
-       plus and minus 0.8 ns (not yet run, listed as pending)
+     - comparator bench over 20 seeds (run while designing, sigma 0.41 mV
+       at tt, not in CI); recorded mismatch conversions at plus and minus
+       0.8 ns (not yet run, listed as pending)
    * - R6
      - Entering power-down just after a rising clk1 edge can leave the up
        flip-flop set and a leg on avdd.
@@ -83,14 +84,17 @@ The following table lists the findings of the first round.
      - Moderate
      - Separate budget lines, a node capacitor, a restoring inverter sized
        for about 2 mV and a starving device with its own mirror.
-     - path bench over 20 seeds; offset row
+     - offset row over 20 samples; path bench over 20 seeds (not yet
+       run, listed as pending)
    * - R9
      - About 60 conversion-equivalents of 4 to 8 minutes run past the CI
        budget.
      - Moderate
      - The offset deck leaves out the controller, one conversion is timed
        before the benches are set, and long benches carry their minutes.
-     - whole CI run on a clean clone, time read from its log
+     - whole CI run on a clean clone, time read from its log. One
+       conversion takes about 17 minutes on one core, against the plan's
+       4 minutes, and stays listed as pending
 
 2. Second round
 ===============

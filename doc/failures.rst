@@ -139,10 +139,13 @@ The first whole conversions at tt counted 7, 44 and 57 at -0.8, +0.4 and
 behaved as if tau were 1.024 ns, 5 % above the replica's 0.973 ns. Each leg
 receives the detector overlap on every clock, and at 130 to 170 ps the
 pulse from the detector is too short for the leg to deliver its straight-line
-charge, so the overlap charge no longer cancels between the legs. Two small
+charge, so the overlap charge no longer cancels between the legs. That
+cause is inferred from the fit and from the fix below; the charge of a
+single overlap pulse was not measured on its own. Two small
 inverters and a 10 fF capacitor in the detector's reset path stretch the
 overlap to 343 ps at tt, 430 ps at ss_cold and 272 ps at ff_hot, so every
-pulse lies on the leg's straight line.
+pulse lies on the leg's straight line. The conversions at -0.8 and +0.8 ns
+at tt then counted 6 and 58, errors of +0.29 and -0.39.
 
 2. Benches
 ==========
@@ -184,6 +187,6 @@ and the controller counts each clock twice.
 
 The first replica pair took one select for both paths, so both were delayed
 in the same clock, where the macro always delays one path and not the other.
-Its tau read 973 ps against 1005 ps from the path bench, which moves the
-ideal count at 0.8 ns by about 0.8. The replica selects are now
-complementary, as in the macro.
+The replica selects are now complementary, as in the macro. Its tau stayed
+at 970 to 974 ps at tt, against 1005 ps from the path bench, so the select
+pattern was not the cause of that gap, which is still open.
