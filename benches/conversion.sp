@@ -14,9 +14,9 @@ OCAST conversion bench: one conversion of the whole macro with its controller
 
 * The replica pair and the bench drivers have supplies of their own, so that
 * avdd carries the macro and its reference source alone.
-Vavdd  avdd  0 {vdd}
-Vrep   rep   0 {vdd}
-Vbench bench 0 {vdd}
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vrep   rep   0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 * ----------------------------------------------------------------------------
 * Clocks and reference
@@ -81,12 +81,14 @@ XWr7   rep_strobe 0 cparasitic c=20f
 .save v(xdut.xcore.outa) v(xdut.xcore.outb)
 
 * A whole conversion holds about 400 devices over 84 clocks, so the relative
-* tolerance is eased to 1e-3 to keep one conversion near 17 minutes. Gear
-* integration stopped with a time step too small at 6.2 us, trapezoidal did not.
+* tolerance is eased to 1e-3. The step is capped at 0.2 ns because with 10 ns
+* steps a settled latch of the detector flipped inside one 1.5 ns step, with
+* no input edge, and locked the loop near count 0. One conversion takes about
+* 13 minutes on one core.
 .options method=trap reltol=1e-3
 
 .control
-tran 1n 8.5u 0 10n
+tran 1n 8.5u 0 0.2n
 let i_avdd = i(vavdd)
 let outa = v(xdut.xcore.outa)
 let outb = v(xdut.xcore.outb)

@@ -3,6 +3,16 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
+* Supply ramp
+* ----------------------------------------------------------------------------
+
+* The whole-macro decks raise every supply and the reference from zero over
+* 5 ns, so the operating point is the trivial one at 0 V. At ss_cold the
+* operating point of the powered-down macro did not converge, with gmin and
+* source stepping both failing.
+.param ramp = 5n
+
+* ----------------------------------------------------------------------------
 * Clock driver
 * ----------------------------------------------------------------------------
 
@@ -24,7 +34,7 @@ XW1 out    0 cparasitic c=20f                                    $ route to the 
 * and stops when the macro pulls its pin up in power-down. Its diode and the
 * ideal 5 uA sink sit on the bench supply at the same voltage.
 .subckt bench_iref avdd supply out
-Isink  diode 0 5u
+Isink  diode 0 PWL(0 0 {ramp} 5u)
 XM1    diode diode supply supply sg13_lv_pmos w=4u l=2u ng=1
 XM2    out   diode avdd   avdd   sg13_lv_pmos w=4u l=2u ng=1
 XW1    out   0 cparasitic c=20f

@@ -12,8 +12,8 @@ OCAST offset bench: zero-skew offset from the net integrator charge
 * Supplies, clocks and reference
 * ----------------------------------------------------------------------------
 
-Vavdd  avdd  0 {vdd}
-Vbench bench 0 {vdd}
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 Vclk1  clk1_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
 Vclk2  clk2_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
@@ -83,13 +83,14 @@ XW19 decision 0 cparasitic c=8f
 * 2740 ns, 430 ns after the sixteenth, each time 30 ns after a rising edge.
 .save v(xcore.outa) v(xcore.outb)
 
-* The relative tolerance is eased to 1e-3 as in the conversion bench. The
-* figure is a ratio of two charges from the same circuit, which that leaves
-* far below a picosecond.
+* The figure is a ratio of two charges from the same circuit, which the
+* eased tolerance leaves far below a picosecond.
+* The tolerance and the 0.2 ns step cap are those of the conversion bench,
+* where larger steps let a settled latch of the detector flip.
 .options method=trap reltol=1e-3
 
 .control
-tran 1n 2.75u 0 10n
+tran 1n 2.75u 0 0.2n
 meas tran a_start find v(xcore.outa) at=740n
 meas tran b_start find v(xcore.outb) at=740n
 meas tran a_stop  find v(xcore.outa) at=2740n
@@ -99,7 +100,7 @@ set net_zero = $&net_zero
 
 alterparam skew = 0.2n
 reset
-tran 1n 2.75u 0 10n
+tran 1n 2.75u 0 0.2n
 meas tran a_start_known find v(xcore.outa) at=740n
 meas tran b_start_known find v(xcore.outb) at=740n
 meas tran a_stop_known  find v(xcore.outa) at=2740n

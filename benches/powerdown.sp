@@ -12,8 +12,8 @@ OCAST powerdown bench: idle current after a conversion at 0.8 ns, clocks running
 * Supplies, clocks and reference
 * ----------------------------------------------------------------------------
 
-Vavdd  avdd  0 {vdd}
-Vbench bench 0 {vdd}
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 Vclk1  clk1_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
 Vclk2  clk2_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
@@ -48,12 +48,13 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 
 * The current is read over the second microsecond after power-down, when the
 * divider capacitor and the op-amp nodes have settled.
-* A whole conversion holds about 400 devices over 84 clocks, so the relative
-* tolerance is eased to 1e-3 here to keep one conversion within minutes.
+
+* The tolerance and the 0.2 ns step cap are those of the conversion bench,
+* where larger steps let a settled latch of the detector flip.
 .options method=trap reltol=1e-3
 
 .control
-tran 1n 11u 0 10n
+tran 1n 11u 0 0.2n
 meas tran off_at when v(pd_in)=0.6 rise=1 td=1u
 let window_start = off_at + 1u
 let window_stop  = off_at + 2u

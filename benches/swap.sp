@@ -12,8 +12,8 @@ OCAST swap bench: two macros at 0.4 ns, the second with its clock pins exchanged
 * Supplies, clocks and references
 * ----------------------------------------------------------------------------
 
-Vavdd  avdd  0 {vdd}
-Vbench bench 0 {vdd}
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 Vclka  clka_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
 Vclkb  clkb_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
@@ -55,12 +55,12 @@ Aout   [s6_d s5_d s4_d s3_d s2_d s1_d s0_d sready_d srst_d spd_d
 .save v(ready) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 .save v(swap_ready) v(swap_count0) v(swap_count1) v(swap_count2) v(swap_count3) v(swap_count4) v(swap_count5) v(swap_count6)
 
-* A whole conversion holds about 400 devices over 84 clocks, so the relative
-* tolerance is eased to 1e-3 here to keep one conversion within minutes.
+* The tolerance and the 0.2 ns step cap are those of the conversion bench,
+* where larger steps let a settled latch of the detector flip.
 .options method=trap reltol=1e-3
 
 .control
-tran 1n 8.5u 0 10n
+tran 1n 8.5u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata swap.dat ready count0 count1 count2 count3 count4 count5 count6 swap_ready swap_count0 swap_count1 swap_count2 swap_count3 swap_count4 swap_count5 swap_count6

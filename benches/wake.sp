@@ -12,8 +12,8 @@ OCAST wake bench: long power-down, then two conversions by handshake
 * Supplies, clocks and reference
 * ----------------------------------------------------------------------------
 
-Vavdd  avdd  0 {vdd}
-Vbench bench 0 {vdd}
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 * clk1 at 40 % duty and clk2 at 60 %, the pins' extremes, so that clk2 is
 * still high when power-down is released on the falling edge of clk1.
@@ -49,7 +49,7 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 * ----------------------------------------------------------------------------
 
 * The replica selects are complementary, as in the macro, and change every clock at 80 ns, after clk2 has fallen.
-Vrep   rep   0 {vdd}
+Vrep   rep   0 PWL(0 0 {ramp} {vdd})
 Vsel   sel_src 0 PULSE(0 {vdd} {first+80n} 100p 100p 99.9n 200n)
 XS1    rep_sel1 sel_src  rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
 XS2    rep_sel1 sel_src  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -77,12 +77,12 @@ XWr7   rep_strobe 0 cparasitic c=20f
 .save v(clk1) v(clk2) v(rep_sel1) v(rep_sel2) v(rep_out1) v(rep_out2) v(pd_in) v(rst_in) v(ready) v(dout)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 
-* A whole conversion holds about 400 devices over 84 clocks, so the relative
-* tolerance is eased to 1e-3 here to keep one conversion within minutes.
+* The tolerance and the 0.2 ns step cap are those of the conversion bench,
+* where larger steps let a settled latch of the detector flip.
 .options method=trap reltol=1e-3
 
 .control
-tran 1n 19.5u 0 10n
+tran 1n 19.5u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat clk1 clk2 rep_sel1 rep_sel2 rep_out1 rep_out2 pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6

@@ -27,19 +27,17 @@ XM12 clear    both_low avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XR1  both_low timer    avss     rppd  w=0.5u l=250u b=0                   $ 130 kOhm
 XC1  timer    avss     cap_cmim w=14u l=14u                               $ 0.29 pF, RC about 38 ns
 XM13 timer    clear    avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ empties the timer at once
-XM14 expired  timer    avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ trips near avdd/2
-XM15 expired  timer    avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XM14 running  timer    avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ trips near avdd/2
+XM15 running  timer    avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Buffer for the comparator clock
 * ----------------------------------------------------------------------------
 
-XM7  strobeb  both_low avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ NAND(both_low, not expired)
-XM16 strobeb  live     avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XM7  strobeb  both_low avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ NAND(both_low, running)
+XM16 strobeb  running  avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XM8  strobeb  both_low stack3   avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM17 stack3   live     avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM18 live     expired  avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XM19 live     expired  avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XM17 stack3   running  avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM9  strobe   strobeb  avdd     avdd  sg13_lv_pmos w=4u    l=0.13u ng=2   $ 10 to 20 fF StrongARM clock
 XM10 strobe   strobeb  avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
