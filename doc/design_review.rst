@@ -84,8 +84,8 @@ The following table lists the findings of the first round.
      - Moderate
      - Separate budget lines, a node capacitor, a restoring inverter sized
        for about 2 mV and a starving device with its own mirror.
-     - offset row over 20 samples; path bench over 20 seeds (not yet
-       run, listed as pending)
+     - offset row over 20 samples (run, unmet at tt and listed as
+       pending); path bench over 20 seeds (not yet run, listed as pending)
    * - R9
      - About 60 conversion-equivalents of 4 to 8 minutes run past the CI
        budget.
@@ -93,7 +93,7 @@ The following table lists the findings of the first round.
      - The offset deck leaves out the controller, one conversion is timed
        before the benches are set, and long benches carry their minutes.
      - whole CI run on a clean clone, time read from its log. One
-       conversion takes about 17 minutes on one core, against the plan's
+       conversion takes about 13 minutes on one core, against the plan's
        4 minutes, and stays listed as pending
 
 2. Second round

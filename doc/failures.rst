@@ -122,11 +122,12 @@ integrator output at its reset. Through the 4 pF capacitor that step moved
 the virtual ground, so the legs' drive and dump currents changed, and
 differently on the two sides.
 
-The strobe is now a one-shot of about 26 ns from the fall of both delayed
-clocks, so the reset kick lands in the quiet half of the clock, and each
-comparator input sits behind 10 kOhm and 2 pF, so the kick reaches the
-op-amp as a slow current. The zero-skew offset of the nominal sample fell
-to -3.1 ps (offset bench at tt). The network costs phase margin, 52 degrees
+The strobe was made a one-shot meant to last about 26 ns from the fall of
+both delayed clocks, so that the reset kick lands in the quiet half of the
+clock, and each comparator input now sits behind 10 kOhm and 2 pF, so the
+kick reaches the op-amp as a slow current. The zero-skew offset of the
+nominal sample fell to -3.1 ps (offset bench at tt). That figure was taken
+with the one-shot's timer inverted, as 1.13 describes. The network costs phase margin, 52 degrees
 at ff_hot against 64 without it. A network of 20 kOhm and 1 pF with the same
 time constant gave 57 degrees but an offset of -29.6 ps, because the kick
 then moves the comparator's inputs twice as far, so it was not kept.
@@ -147,6 +148,19 @@ overlap to 343 ps at tt, 430 ps at ss_cold and 272 ps at ff_hot, so every
 pulse lies on the leg's straight line. The conversions at -0.8 and +0.8 ns
 at tt then counted 6 and 58, errors of +0.29 and -0.39.
 
+1.13 Strobe timer inverted
+-------------------------
+
+A waveform of a whole conversion showed the strobe rising about 30 ns after
+both delayed clocks fell and falling only with the next rising delayed
+clock, so the comparator still reset while the legs drove. The gate after
+the timer inverter had been given the inverse of what it needed, and the
+one-shot marked the end of its window instead of the window itself. The
+NAND now takes the timer inverter's output directly, so the strobe rises
+with both delayed clocks low and falls about 26 ns later. With 40 % and
+60 % duty the inverted timer also left only about 10 ns of strobe, and less
+at ss_cold, before the next rising edge.
+
 2. Benches
 ==========
 
@@ -159,8 +173,9 @@ point, most of it in device evaluation (about 10 us for each PSP MOS
 evaluation). The XSPICE bridges of the controller double the time points at
 every clock edge, even with only the dout bridge present, and the replica
 pair adds half the devices again. The conversion-type benches now ease the
-relative tolerance to 1e-3 and the step limit to 10 ns, and one conversion
-at typical takes about 17 minutes on one core.
+relative tolerance to 1e-3, and with the 0.2 ns step cap of 2.4 one
+conversion at typical takes about 13 minutes on one core (11 minutes with a
+0.5 ns cap, 9 minutes with 10 ns).
 
 2.2 Time step too small
 -----------------------
@@ -190,3 +205,25 @@ in the same clock, where the macro always delays one path and not the other.
 The replica selects are now complementary, as in the macro. Its tau stayed
 at 970 to 974 ps at tt, against 1005 ps from the path bench, so the select
 pattern was not the cause of that gap, which is still open.
+
+2.4 Operating point and latch flips
+-----------------------------------
+
+At ss_cold every conversion stopped before its first time point, because
+the operating point of the powered-down macro did not converge (gmin and
+source stepping both failed). The conversion at +0.4 ns at tt stopped at
+1.10 us with a time step too small at the controller's select buffer. The
+whole-macro benches now raise the supplies and the reference from zero over
+5 ns, so the operating point is the trivial one, and both runs then reached
+the end of the conversion.
+
+A conversion at +0.4 ns with looser absolute and charge tolerances (1e-10 A
+and 1e-13 C) and a 10 ns step limit counted 1 against 45. Its waveform
+showed a detector flip-flop setting between clock edges, with no input
+edge, inside a single 1.5 ns time step, after which the down pulse lasted
+from each clk2 edge to the next clk1 edge. With the same tolerances and the
+step capped at 0.2 ns it counted 43, with a direct skew of 4.9 ps in the
+replica against 0.2 to 0.6 ps elsewhere, so those tolerances were dropped.
+With the default tolerances and the supply ramp it counted 45 with the step
+limited to 10 ns, 0.5 ns and 0.2 ns alike (one run each), and the
+whole-macro benches take the 0.2 ns cap as a margin against such flips.

@@ -42,11 +42,32 @@ measured path delay difference between the two multiplexer states.
 
 ## 2. Results
 
-The table lists the figures of the named CI run, each marked by what was
-simulated. No layout has been drawn yet, so every transistor figure is from
-the schematic with estimated wire loads.
+The table lists the figures of one whole sign-off run (`signoff run
+signoff/ocast.toml` by `.ci/run` on a clean clone of commit 5af9c54). No
+layout has been drawn yet, so every figure is from the schematic with
+estimated wire loads, and the rows that ask for the extracted core are met
+on the schematic only. Counts are count errors against 32(1 + skew/tau),
+with tau from the replica path pair in the same run.
 
-RESULTS_TABLE
+| Row | Limit | Corners | Result (schematic) | Status |
+|---|---|---|---|---|
+| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.21, +0.10, 0.00, -0.12, -0.32 | met |
+| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.21 to -0.32, ss_cold +0.87 to -1.01, ff_hot +0.07 to -0.17 | met, not yet extracted |
+| swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | 19 samples from -910 to +37 ps, one sample stopped | unmet, pending |
+| supply_current | at most 130 uA | tt | 100.4 uA | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.634 uA | met |
+| wake_repeat | within 1 count | all | 0 at every corner | met |
+| wake_ready | at most 8.5 us | all | 7.96 us | met |
+| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.18, ss_cold -0.03, ff_hot -0.64 | met |
+| opamp_pm | at least 50 degrees | all | tt 62.2, ss_cold 71.5, ff_hot 52.2 | met, not yet extracted |
+| model_agreement | within 1 count | tt | no model yet | pending |
+| logic_bench, logic_reset, flow rows | | | not built yet | pending |
+
+Over the same run tau read 973 to 978 ps at tt, 985 to 990 ps at ss_cold and
+942 to 946 ps at ff_hot, and the lowest integrator output was 0.15 V (ss_cold,
+zero skew). The wake bench counts 44, 45 and 45 in both conversions at tt,
+ss_cold and ff_hot.
 
 ## 3. Use
 
