@@ -87,7 +87,12 @@ XW19 decision 0 cparasitic c=8f
 * eased tolerance leaves far below a picosecond.
 * The tolerance and the 0.2 ns step cap are those of the conversion bench,
 * where larger steps let a settled latch of the detector flip.
-.options method=trap reltol=1e-3
+
+* A 1 TOhm shunt on every node lets mismatch sample 8 run through, which
+* otherwise stops at 672 ns with a time step too small at iref. It draws
+* under 1 pA from the virtual grounds, about 0.6 fC over the sixteen clocks,
+* and equally on both sides.
+.options method=trap reltol=1e-3 rshunt=1e12
 
 .control
 tran 1n 2.75u 0 0.2n
