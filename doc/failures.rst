@@ -227,3 +227,15 @@ replica against 0.2 to 0.6 ps elsewhere, so those tolerances were dropped.
 With the default tolerances and the supply ramp it counted 45 with the step
 limited to 10 ns, 0.5 ns and 0.2 ns alike (one run each), and the
 whole-macro benches take the 0.2 ns cap as a margin against such flips.
+
+2.5 Offset sample stopped
+-------------------------
+
+Mismatch sample 8 of the offset bench stopped at 672 ns in its zero-skew run
+with a time step too small at iref, so the offset row had no figure. Gear
+integration, a 0.1 ns step cap and a 1 TOhm shunt on every node each ran
+past that point, and the offset bench takes the shunt, which is the
+cheapest. The sample then read 54.7 ps. Of the other nineteen samples,
+sixteen moved by less than 0.5 ps, sample 17 by 1.3 ps and sample 10 by
+4.9 ps, and sample 19, whose response to the known skew is about twelve
+times smaller than the others', moved from -910 ps to -1844 ps.

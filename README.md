@@ -3,8 +3,8 @@
 OCAST is a first-order delta-sigma time-to-digital converter hard macro on
 IHP SG13G2, built from sg13_lv devices at 1.2 V. It measures the skew between
 two repeating 10 MHz edges, clk1 and clk2, over plus and minus 0.9 ns at
-tau/32 (about 31 ps) a count, draws tens of microamperes while converting and
-a fraction of a microampere in power-down. Firmware raises start, waits for
+tau/32 (about 31 ps) a count, draws about 100 uA from avdd while converting
+and a fraction of a microampere in power-down. Firmware raises start, waits for
 ready, reads count[6:0] and drops start, after which the macro powers itself
 down.
 
@@ -43,18 +43,19 @@ measured path delay difference between the two multiplexer states.
 ## 2. Results
 
 The table lists the figures of one whole sign-off run (`signoff run
-signoff/ocast.toml` by `.ci/run` on a clean clone of commit 5af9c54). No
-layout has been drawn yet, so every figure is from the schematic with
-estimated wire loads, and the rows that ask for the extracted core are met
-on the schematic only. Counts are count errors against 32(1 + skew/tau),
-with tau from the replica path pair in the same run.
+signoff/ocast.toml` by `.ci/run` on a clean clone of commit e5f1f3c, 68
+minutes on eight cores). No layout has been drawn yet, so every figure is
+from the schematic with estimated wire loads, and the rows that ask for the
+extracted core are met on the schematic only. Counts are count errors
+against 32(1 + skew/tau), with tau from the replica path pair in the same
+run.
 
 | Row | Limit | Corners | Result (schematic) | Status |
 |---|---|---|---|---|
 | count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.21, +0.10, 0.00, -0.12, -0.32 | met |
 | count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.21 to -0.32, ss_cold +0.87 to -1.01, ff_hot +0.07 to -0.17 | met, not yet extracted |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | 19 samples from -910 to +37 ps, one sample stopped | unmet, pending |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -1366 ps, samples from -1844 to +55 ps | unmet, pending |
 | supply_current | at most 130 uA | tt | 100.4 uA | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.634 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
