@@ -158,8 +158,9 @@ the timer inverter had been given the inverse of what it needed, and the
 one-shot marked the end of its window instead of the window itself. The
 NAND now takes the timer inverter's output directly, so the strobe rises
 with both delayed clocks low and falls about 26 ns later. With 40 % and
-60 % duty the inverted timer also left only about 10 ns of strobe, and less
-at ss_cold, before the next rising edge.
+60 % duty the inverted timer would also have left only about 10 ns of
+strobe before the next rising edge, an estimate from its 30 ns delay that
+was not simulated.
 
 2. Benches
 ==========
