@@ -3,14 +3,18 @@ OCAST opamp_loop bench: op-amp loop gain with its integrator load
 * opamp_loop.sp           Op-amp loop gain in both integrator states
 * ============================================================================
 
-* The loop cannot be broken inside ocast_integrator, so the load below copies
-* its switch, resistor and capacitor sizes, and the comparator's isolation
-* network from ocast_core. Keep them in step with those files.
+* The load is the core's own cells, so the same deck runs on their
+* extractions. The probe sits between the op-amp and the out net, the one
+* place where the loop leaves a drawn leaf.
 
 .include ../spice/ocast_bias.spice
 .include ../spice/ocast_vcm.spice
 .include ../spice/ocast_opamp.spice
 .include ../spice/ocast_leg.spice
+.include ../spice/ocast_reset.spice
+.include ../spice/ocast_capacitors.spice
+.include ../spice/ocast_sense.spice
+.include ../spice/ocast_comparator.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -20,6 +24,8 @@ VDD   avdd  0  {vdd}
 VBS   bsup  0  {vdd}
 VPD   pd    0  0
 VPDB  pdb   0  {vdd}
+VRUN  run   0  0
+VRST  reset 0  {vdd}
 
 * iref from a PMOS source on avdd; its diode sits on a bench supply
 IREF  bdiode 0 5u
@@ -32,52 +38,42 @@ XP3   idummy idummy avdd avdd sg13_lv_pmos w=4u l=2u ng=1
 * State a: integrating, output at vcm
 * ----------------------------------------------------------------------------
 
-XVA   avdd 0 pd pdb vcma ocast_vcm
-XAA   avdd 0 vcma inma oa ibiasa pd pdb ocast_opamp
+XVA   avdd 0 pd pdb vcma                              ocast_vcm
+XAA   avdd 0 vcma inma oa ibiasa pd pdb               ocast_opamp
 VPA   oa   outa dc 0 ac 1
 IPA   0    outa dc 0 ac 0
-XCA   inma platea cap_cmim w=51.6u l=51.6u
-XGA   inma 0 cap_cmim w=31.6u l=31.6u
-XLA   avdd 0 vcma inma pulsea ocast_leg
+XSA   avdd 0 vcma inma outa platea run pd             ocast_reset
+XLA   avdd 0 vcma inma pulsea                         ocast_leg
+XCA   0 inma platea sidea sidea                       ocast_capacitors
+XTA   0 outa sensea                                   ocast_sense
+XKA   avdd 0 sensea vcma 0 decisiona                  ocast_comparator
 VLA   pulsea 0 0
-XFA   outa   0    inma   0 sg13_lv_nmos w=1u   l=0.13u ng=1
-XDA   inma   avdd inma   0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHA   platea 0    hmida   0 sg13_lv_nmos w=2u   l=0.13u ng=1
-XRA   hmida vcma 0 rppd w=0.5u l=20u b=0
-XJA   platea avdd outa   0 sg13_lv_nmos w=4u   l=0.13u ng=2
-XSA   outa   sensea 0 rppd w=0.5u l=19u b=0
-XTA   sensea 0 cap_cmim w=36.5u l=36.5u
-XKA   avdd   sensea avdd avdd sg13_lv_pmos w=64u l=1.2u ng=32
+VZA   sidea  0 0
 XW1A  inma   0 cparasitic c=3f
-XW2A  outa   0 cparasitic c=5f
+XW2A  outa   0 cparasitic c=13f
 XW3A  platea 0 cparasitic c=2f
-XW4A  vcma   0 cparasitic c=5f
+XW4A  vcma   0 cparasitic c=25f
 LDA   outa   inma 1e9
 
 * ----------------------------------------------------------------------------
 * State b: integrating, output at 0.15 V
 * ----------------------------------------------------------------------------
 
-XVB   avdd 0 pd pdb vcmb ocast_vcm
-XAB   avdd 0 vcmb inmb ob ibiasb pd pdb ocast_opamp
+XVB   avdd 0 pd pdb vcmb                              ocast_vcm
+XAB   avdd 0 vcmb inmb ob ibiasb pd pdb               ocast_opamp
 VPB   ob   outb dc 0 ac 1
 IPB   0    outb dc 0 ac 0
-XCB   inmb plateb cap_cmim w=51.6u l=51.6u
-XGB   inmb 0 cap_cmim w=31.6u l=31.6u
-XLB   avdd 0 vcmb inmb pulseb ocast_leg
+XSB   avdd 0 vcmb inmb outb plateb run pd             ocast_reset
+XLB   avdd 0 vcmb inmb pulseb                         ocast_leg
+XCB   0 sideb sideb inmb plateb                       ocast_capacitors
+XTB   0 outb senseb                                   ocast_sense
+XKB   avdd 0 vcmb senseb 0 decisionb                  ocast_comparator
 VLB   pulseb 0 0
-XFB   outb   0    inmb   0 sg13_lv_nmos w=1u   l=0.13u ng=1
-XDB   inmb   avdd inmb   0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHB   plateb 0    hmidb   0 sg13_lv_nmos w=2u   l=0.13u ng=1
-XRB   hmidb vcmb 0 rppd w=0.5u l=20u b=0
-XJB   plateb avdd outb   0 sg13_lv_nmos w=4u   l=0.13u ng=2
-XSB   outb   senseb 0 rppd w=0.5u l=19u b=0
-XTB   senseb 0 cap_cmim w=36.5u l=36.5u
-XKB   avdd   senseb avdd avdd sg13_lv_pmos w=64u l=1.2u ng=32
+VZB   sideb  0 0
 XW1B  inmb   0 cparasitic c=3f
-XW2B  outb   0 cparasitic c=5f
+XW2B  outb   0 cparasitic c=13f
 XW3B  plateb 0 cparasitic c=2f
-XW4B  vcmb   0 cparasitic c=5f
+XW4B  vcmb   0 cparasitic c=25f
 * DC path shifted so that the output sits at 0.15 V
 VLOW  low    0 0.15
 ESHB  shiftb inmb low vcmb 1
@@ -87,26 +83,21 @@ LDB   outb   shiftb 1e9
 * State c: reset, the heaviest load
 * ----------------------------------------------------------------------------
 
-XVC   avdd 0 pd pdb vcmc ocast_vcm
-XAC   avdd 0 vcmc inmc oc ibiasc pd pdb ocast_opamp
+XVC   avdd 0 pd pdb vcmc                              ocast_vcm
+XAC   avdd 0 vcmc inmc oc ibiasc pd pdb               ocast_opamp
 VPC   oc   outc dc 0 ac 1
 IPC   0    outc dc 0 ac 0
-XCC   inmc platec cap_cmim w=51.6u l=51.6u
-XGC   inmc 0 cap_cmim w=31.6u l=31.6u
-XLC   avdd 0 vcmc inmc pulsec ocast_leg
+XSC   avdd 0 vcmc inmc outc platec reset pd           ocast_reset
+XLC   avdd 0 vcmc inmc pulsec                         ocast_leg
+XCC   0 inmc platec sidec sidec                       ocast_capacitors
+XTC   0 outc sensec                                   ocast_sense
+XKC   avdd 0 sensec vcmc 0 decisionc                  ocast_comparator
 VLC   pulsec 0 0
-XFC   outc   avdd inmc   0 sg13_lv_nmos w=1u   l=0.13u ng=1
-XDC   inmc   0    inmc   0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHC   platec avdd hmidc   0 sg13_lv_nmos w=2u   l=0.13u ng=1
-XRC   hmidc vcmc 0 rppd w=0.5u l=20u b=0
-XJC   platec 0    outc   0 sg13_lv_nmos w=4u   l=0.13u ng=2
-XSC   outc   sensec 0 rppd w=0.5u l=19u b=0
-XTC   sensec 0 cap_cmim w=36.5u l=36.5u
-XKC   avdd   sensec avdd avdd sg13_lv_pmos w=64u l=1.2u ng=32
+VZC   sidec  0 0
 XW1C  inmc   0 cparasitic c=3f
-XW2C  outc   0 cparasitic c=5f
+XW2C  outc   0 cparasitic c=13f
 XW3C  platec 0 cparasitic c=2f
-XW4C  vcmc   0 cparasitic c=5f
+XW4C  vcmc   0 cparasitic c=25f
 
 * ----------------------------------------------------------------------------
 * Two AC runs and Tian's formula

@@ -1,84 +1,25 @@
 * ============================================================================
-* ocast_integrator.spice  Op-amp integrator with offset-storing reset
+* ocast_integrator.spice  Op-amp, leg and reset switches of one integrator
 * ============================================================================
 
-.subckt ocast_integrator avdd avss vcm pulse rst out ibias pd pdb
+* Wiring only. The capacitors of both integrators sit in ocast_capacitors at
+* the core level, where they are drawn as one common-centroid pair, so inm
+* and the plate are ports here.
+.subckt ocast_integrator avdd avss vcm pulse rst out inm plate ibias pd pdb
 
-* ----------------------------------------------------------------------------
-* Op-amp, capacitors and leg
-* ----------------------------------------------------------------------------
-
-* A pulse is over long before the op-amp answers, so its charge first lands
-* on the capacitors at inm. The capacitor to avss keeps that bump near 10 mV
-* in a 2 ns pulse; alone, the output would follow inm by 40 mV through the
-* op-amp's high output impedance above its unity-gain frequency.
-
-XA1  avdd     avss     vcm      inm      out      ibias    pd       pdb      ocast_opamp
-XC1  inm      plate    cap_cmim w=51.6u l=51.6u                        $ 4 pF, bottom plate driven
-XC2  inm      avss     cap_cmim w=31.6u l=31.6u                        $ 1.5 pF, holds inm within a pulse
-XL1  avdd     avss     vcm      inm      pulse    ocast_leg
-
-* ----------------------------------------------------------------------------
-* Reset switches
-* ----------------------------------------------------------------------------
-
-* While resetting, the op-amp is a follower and the plate sits on vcm, so the
-* capacitor holds the offset and the output leaves reset at vcm exactly. The
-* plate reaches vcm through 10 kOhm, so that above a few MHz the follower
-* sees less of the vcm node, whose pole and zero would otherwise take up to
-* 25 degrees of its phase margin.
-XM1  out      follow   inm      avss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ follower switch
-XM2  inm      followb  inm      avss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half-size dummy, cancels injection
-XM3  plate    hold     platevcm avss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ plate switch
-XR1  platevcm vcm      avss     rppd  w=0.5u l=20u b=0                   $ 10 kOhm, isolates the vcm pole
-XM4  plate    join     out      avss  sg13_lv_nmos w=4u   l=0.13u ng=2   $ join switch, in the loop
-
-* ----------------------------------------------------------------------------
-* Reset sequencer: follower, then plate, then join
-* ----------------------------------------------------------------------------
-
-* Reset also holds in power-down, so inm, out and the plate rest on avss.
-XM5  clearb   rst      avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ NOR of rst and pd
-XM6  clearb   pd       avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ NOR of rst and pd
-XM7  normid   rst      avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ NOR of rst and pd
-XM8  clearb   pd       normid   avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ NOR of rst and pd
-XM9  follow   clearb   avss     avss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ follower gate driver
-XM10 follow   clearb   avdd     avdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ follower gate driver
-XM11 followb  follow   avss     avss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ dummy gate driver
-XM12 followb  follow   avdd     avdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ dummy gate driver
-
-* Two RC delays of about 2 ns each: an inverter drives an rppd resistor into
-* a cmim capacitor, and a second inverter squares the ramp.
-XM13 delay1a  follow   avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ first delay
-XM14 delay1a  follow   avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ first delay
-XR2  delay1a  delay1b  avss     rppd  w=0.5u l=96u b=0                   $ 50 kOhm
-XC3  delay1b  avss     cap_cmim w=5.2u l=5.2u                              $ 40 fF
-XM15 hold     delay1b  avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ plate gate, inverting
-XM16 hold     delay1b  avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ plate gate, inverting
-
-XM17 delay2a  hold     avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ second delay
-XM18 delay2a  hold     avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ second delay
-XR3  delay2a  delay2b  avss     rppd  w=0.5u l=96u b=0                   $ 50 kOhm
-XC4  delay2b  avss     cap_cmim w=5.2u l=5.2u                              $ 40 fF
-XM19 late     delay2b  avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ reset, delayed twice
-XM20 late     delay2b  avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ reset, delayed twice
-
-* join = not follow and not late: it opens at once when reset starts and
-* closes only after the plate switch has opened.
-XM21 join     follow   avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ join NOR
-XM22 join     late     avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ join NOR
-XM23 joinmid  follow   avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join NOR
-XM24 join     late     joinmid  avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join NOR
+XA1  avdd avss vcm inm out ibias pd pdb               ocast_opamp
+XL1  avdd avss vcm inm pulse                          ocast_leg
+XS1  avdd avss vcm inm out plate rst pd               ocast_reset
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-XW1  inm      avss     cparasitic c=3f                                     $ 30 um
-XW2  out      avss     cparasitic c=5f                                     $ 50 um
-XW3  plate    avss     cparasitic c=2f                                     $ 20 um
-XW4  vcm      avss     cparasitic c=5f                                     $ 50 um
-XW5  ibias    avss     cparasitic c=10f                                    $ 100 um
-XW6  pulse    avss     cparasitic c=5f                                     $ 50 um
+XW1  inm      avss     cparasitic c=3f                $ 30 um
+XW2  out      avss     cparasitic c=5f                $ 50 um
+XW3  plate    avss     cparasitic c=2f                $ 20 um
+XW4  vcm      avss     cparasitic c=5f                $ 50 um
+XW5  ibias    avss     cparasitic c=10f               $ 100 um
+XW6  pulse    avss     cparasitic c=5f                $ 50 um
 
 .ends ocast_integrator
