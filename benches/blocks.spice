@@ -12,6 +12,7 @@
 .include ../spice/ocast_strobe.spice
 .include ../spice/ocast_leg.spice
 .include ../spice/ocast_opamp.spice
+.include ../spice/ocast_timer.spice
 .include ../spice/ocast_reset.spice
 .include ../spice/ocast_capacitors.spice
 .include ../spice/ocast_sense.spice

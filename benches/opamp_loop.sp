@@ -42,7 +42,7 @@ XVA   avdd 0 pd pdb vcma                              ocast_vcm
 XAA   avdd 0 vcma inma oa ibiasa pd pdb               ocast_opamp
 VPA   oa   outa dc 0 ac 1
 IPA   0    outa dc 0 ac 0
-XSA   avdd 0 vcma inma outa platea run pd             ocast_reset
+XSA   avdd 0 vcma inma outa platea run pd run         ocast_reset
 XLA   avdd 0 vcma inma pulsea                         ocast_leg
 XCA   0 inma platea sidea sidea                       ocast_capacitors
 XTA   0 outa sensea                                   ocast_sense
@@ -63,7 +63,7 @@ XVB   avdd 0 pd pdb vcmb                              ocast_vcm
 XAB   avdd 0 vcmb inmb ob ibiasb pd pdb               ocast_opamp
 VPB   ob   outb dc 0 ac 1
 IPB   0    outb dc 0 ac 0
-XSB   avdd 0 vcmb inmb outb plateb run pd             ocast_reset
+XSB   avdd 0 vcmb inmb outb plateb run pd run         ocast_reset
 XLB   avdd 0 vcmb inmb pulseb                         ocast_leg
 XCB   0 sideb sideb inmb plateb                       ocast_capacitors
 XTB   0 outb senseb                                   ocast_sense
@@ -87,7 +87,7 @@ XVC   avdd 0 pd pdb vcmc                              ocast_vcm
 XAC   avdd 0 vcmc inmc oc ibiasc pd pdb               ocast_opamp
 VPC   oc   outc dc 0 ac 1
 IPC   0    outc dc 0 ac 0
-XSC   avdd 0 vcmc inmc outc platec reset pd           ocast_reset
+XSC   avdd 0 vcmc inmc outc platec reset pd run       ocast_reset
 XLC   avdd 0 vcmc inmc pulsec                         ocast_leg
 XCC   0 inmc platec sidec sidec                       ocast_capacitors
 XTC   0 outc sensec                                   ocast_sense

@@ -41,7 +41,7 @@ Xpfd    avdd avss clk1a clk2a hold up dn                     ocast_pfd
 XWup    up    avss cparasitic c=5f
 XWdn    dn    avss cparasitic c=5f
 
-Xstrobe avdd avss late1 late2 pd strobe                      ocast_strobe
+Xstrobe avdd avss late1 late2 hold strobe                    ocast_strobe
 XWstb   strobe avss cparasitic c=5f
 
 * ----------------------------------------------------------------------------

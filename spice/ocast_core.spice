@@ -10,7 +10,9 @@
 * ----------------------------------------------------------------------------
 
 Xvcm   avdd avss pd pdb vcm                                     ocast_vcm
+Xtimer avdd avss pdb early                                      ocast_timer
 XWvcm  vcm  avss cparasitic c=20f                               $ runs to both legs and op-amps
+XWerly early avss cparasitic c=10f                              $ to both reset leaves
 
 * ----------------------------------------------------------------------------
 * Integrators
@@ -18,8 +20,8 @@ XWvcm  vcm  avss cparasitic c=20f                               $ runs to both l
 
 * Up pulses charge integrator A and down pulses integrator B, so both
 * outputs fall from vcm and only their difference is read.
-Xinta  avdd avss vcm up rst outa inma platea iopa pd pdb        ocast_integrator
-Xintb  avdd avss vcm dn rst outb inmb plateb iopb pd pdb        ocast_integrator
+Xinta  avdd avss vcm up rst outa inma platea iopa pd pdb early  ocast_integrator
+Xintb  avdd avss vcm dn rst outb inmb plateb iopb pd pdb early  ocast_integrator
 Xcaps  avss inma platea inmb plateb                             ocast_capacitors
 XWouta outa avss cparasitic c=8f
 XWoutb outb avss cparasitic c=8f

@@ -5,11 +5,11 @@
 * Wiring only. The capacitors of both integrators sit in ocast_capacitors at
 * the core level, where they are drawn as one common-centroid pair, so inm
 * and the plate are ports here.
-.subckt ocast_integrator avdd avss vcm pulse rst out inm plate ibias pd pdb
+.subckt ocast_integrator avdd avss vcm pulse rst out inm plate ibias pd pdb early
 
 XA1  avdd avss vcm inm out ibias pd pdb               ocast_opamp
 XL1  avdd avss vcm inm pulse                          ocast_leg
-XS1  avdd avss vcm inm out plate rst pd               ocast_reset
+XS1  avdd avss vcm inm out plate rst pd early         ocast_reset
 
 * ----------------------------------------------------------------------------
 * Wire loads

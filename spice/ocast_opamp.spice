@@ -10,11 +10,15 @@
 
 XM1  ibias    ibias   avdd   avdd  sg13_lv_pmos w=4u   l=2u    ng=1   $ diode, takes 2.5 uA
 XM2  tail     ibias   avdd   avdd  sg13_lv_pmos w=8u   l=2u    ng=2   $ tail, 5 uA
-XM3  cascode  ibias   avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ reference feed, 1.25 uA
+XM3  cascode  ibias   avdd   avdd  sg13_lv_pmos w=4u   l=2u    ng=1   $ reference feed, 2.5 uA
 
 * One branch sets both the sink gates and, one diode higher, the cascode gates.
-XM4  cascode  cascode nbias  avss  sg13_lv_nmos w=2u   l=2u    ng=1   $ cascode bias diode
-XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=4u    ng=2   $ sink reference diode
+* It carries 2.5 uA and every sink is 2 um long, so nbias charges its gates
+* within about 150 ns of power-down release. With 4 um sinks on a 1.25 uA
+* branch it took 600 ns, and the followers then swung from rail to rail in
+* the reset.
+XM4  cascode  cascode nbias  avss  sg13_lv_nmos w=4u   l=2u    ng=1   $ cascode bias diode
+XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=2u    ng=2   $ sink reference diode
 
 * ----------------------------------------------------------------------------
 * Folded-cascode input stage
@@ -25,8 +29,8 @@ XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=4u    ng=2   $ sink ref
 * 0.15 V, which an NMOS gain device cannot.
 XM6  fold1    inm     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
 XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
-XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA
-XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA
+XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
+XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
 XM10 mirror   cascode fold1  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
 XM11 first    cascode fold2  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
 XM12 mirror   mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load diode, 1 uA
@@ -36,13 +40,15 @@ XM13 first    mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load
 * Output stage and compensation
 * ----------------------------------------------------------------------------
 
-* The nulling resistor is about four times 1/gm of the output device, so the
-* zero sits in the left half-plane and lends phase in both integrator states;
-* much larger values flatten the loop gain near 0 dB at ss_cold.
+* The nulling resistor is about ten times 1/gm of the output device, so the
+* zero sits near the crossover in the left half-plane. In reset, with the
+* 4 pF plate and the vcm node as load, 21 kOhm left 54 degrees at ff_hot;
+* 35 kOhm and 0.7 pF keep 63 degrees there and 11 dB of gain margin at
+* ss_cold, where the gain flattens near 0 dB above the zero.
 XM14 out      first   avdd   avdd  sg13_lv_pmos w=40u  l=1u    ng=8   $ 13.5 uA, weak inversion for gm
-XM15 out      nbias   avss   avss  sg13_lv_nmos w=56u  l=4u    ng=8   $ weak inversion, saturated at 0.15 V
-XR1  first    zero    avss   rppd  w=0.5u l=40u b=0                  $ 21 kOhm, zero near 20 MHz
-XC1  zero     out     cap_cmim w=20u l=20u                             $ 0.6 pF, unity gain near 10 MHz
+XM15 out      nbias   avss   avss  sg13_lv_nmos w=28u  l=2u    ng=4   $ weak inversion, saturated at 0.15 V
+XR1  first    zero    avss   rppd  w=0.5u l=66u b=0                  $ 35 kOhm, zero near 7 MHz
+XC1  zero     out     cap_cmim w=21.6u l=21.6u                         $ 0.7 pF, unity gain near 5 MHz
 
 * ----------------------------------------------------------------------------
 * Power-down switches

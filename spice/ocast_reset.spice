@@ -2,7 +2,7 @@
 * ocast_reset.spice       Offset-storing reset switches of one integrator
 * ============================================================================
 
-.subckt ocast_reset avdd avss vcm inm out plate rst pd
+.subckt ocast_reset avdd avss vcm inm out plate rst pd early
 
 * ----------------------------------------------------------------------------
 * Reset switches
@@ -24,6 +24,8 @@ XM4  plate    join     out      avss  sg13_lv_nmos w=4u   l=0.13u ng=2   $ join 
 * ----------------------------------------------------------------------------
 
 * Reset also holds in power-down, so inm, out and the plate rest on avss.
+* While early is high, after power-down release, the plate is joined to the
+* output instead of vcm (see ocast_vcm).
 XM5  clearb   rst      avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ NOR of rst and pd
 XM6  clearb   pd       avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ NOR of rst and pd
 XM7  normid   rst      avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ NOR of rst and pd
@@ -39,8 +41,10 @@ XM13 delay1a  follow   avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ first
 XM14 delay1a  follow   avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ first delay
 XR2  delay1a  delay1b  avss     rppd  w=0.5u l=96u b=0                   $ 50 kOhm
 XC3  delay1b  avss     cap_cmim w=5.2u l=5.2u                              $ 40 fF
-XM15 hold     delay1b  avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ plate gate, inverting
-XM16 hold     delay1b  avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ plate gate, inverting
+XM15 hold     delay1b  avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ plate gate, NOR with early
+XM16 holdmid  delay1b  avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ plate gate, NOR with early
+XM25 hold     early    avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ plate gate, NOR with early
+XM26 hold     early    holdmid  avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ plate gate, NOR with early
 
 XM17 delay2a  hold     avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ second delay
 XM18 delay2a  hold     avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ second delay
@@ -51,9 +55,13 @@ XM20 late     delay2b  avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ reset
 
 * join = not follow and not late: it opens at once when reset starts and
 * closes only after the plate switch has opened.
-XM21 join     follow   avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ join NOR
-XM22 join     late     avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ join NOR
-XM23 joinmid  follow   avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join NOR
-XM24 join     late     joinmid  avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join NOR
+XM21 join     follow   joinfoot avss  sg13_lv_nmos w=0.6u l=0.13u ng=1   $ join, NOR gated by early
+XM22 join     late     joinfoot avss  sg13_lv_nmos w=0.6u l=0.13u ng=1   $ join, NOR gated by early
+XM27 joinfoot earlyb   avss     avss  sg13_lv_nmos w=0.6u l=0.13u ng=1   $ join, NOR gated by early
+XM23 joinmid  follow   avdd     avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join, NOR gated by early
+XM24 join     late     joinmid  avdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   $ join, NOR gated by early
+XM28 join     earlyb   avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ join held on while early
+XM29 earlyb   early    avss     avss  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ early inverter
+XM30 earlyb   early    avdd     avdd  sg13_lv_pmos w=0.6u l=0.13u ng=1   $ early inverter
 
 .ends ocast_reset

@@ -1,0 +1,109 @@
+OCAST startup bench: vcm and integrator outputs after power-down release
+* ============================================================================
+* startup.sp              Settling of vcm and both outputs in reset
+* ============================================================================
+
+.include blocks.spice
+
+.param skew  = 0
+.param first = 10n
+
+* ----------------------------------------------------------------------------
+* Supplies, clocks and reference
+* ----------------------------------------------------------------------------
+
+Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
+Vbench bench 0 PWL(0 0 {ramp} {vdd})
+
+Vclk1  clk1_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
+Vclk2  clk2_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
+Xdrv1  bench clk1_src clk1 bench_driver
+Xdrv2  bench clk2_src clk2 bench_driver
+
+Xiref  avdd bench iref bench_iref
+
+* ----------------------------------------------------------------------------
+* Control lines
+* ----------------------------------------------------------------------------
+
+* Power-down is held for 1 us with the clocks running and released on the
+* falling edge of clk1 at 1060 ns, as the controller releases it. Reset is
+* then held for 30 clocks instead of 16, so that the value each node settles
+* to can be read after the controller's reset would have ended at 2660 ns.
+Vpd    pd_src  0 PWL(0 {vdd} 1060n {vdd} 1060.1n 0)
+Vrst   rst_src 0 {vdd}
+XG1    pd_b    pd_src  bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
+XG2    pd_b    pd_src  0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
+XG3    pd_in   pd_b    bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
+XG4    pd_in   pd_b    0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
+XG5    rst_b   rst_src bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
+XG6    rst_b   rst_src 0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
+XG7    rst_in  rst_b   bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
+XG8    rst_in  rst_b   0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+
+Xdut   avdd 0 clk1 clk2 iref pd_in rst_in dout ocast_analog
+XWd    dout 0 cparasitic c=10f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(xdut.xcore.vcm) v(xdut.xcore.outa) v(xdut.xcore.outb)
+
+.control
+tran 1n 4.06u 0 1n
+
+* Each node is read once a clock, 2 ns before the falling edge of clk1 on
+* which the controller could end the reset, and its final value is the last
+* read. The comparator strobes during reset too, so the nodes carry a ripple
+* of a few mV that repeats every clock.
+let release = 1060n
+let last = 30
+let reads = vector(last)
+let times = vector(last)
+let k = 0
+while k < last
+  let times[k] = release + 98n + k * 100n
+  let k = k + 1
+end
+
+let worst = 0
+foreach node vcm outa outb
+  let k = 0
+  while k < last
+    let when = times[k]
+    meas tran sample find v(xdut.xcore.$node) at=$&when > /dev/null
+    let reads[k] = sample
+    let k = k + 1
+  end
+  let final = reads[last - 1]
+  let settled = 0
+  let k = last - 1
+  while k >= 0
+    if abs(reads[k] - final) > 1m
+      let settled = times[k] + 100n - release
+      break
+    end
+    let k = k - 1
+  end
+  let lowest = vecmin(reads) - final
+  let highest = vecmax(reads) - final
+  let settle_us = settled * 1e6
+  let under_mv = lowest * 1e3
+  let over_mv = highest * 1e3
+  echo "{$node}_final_v = $&final"
+  echo "{$node}_settle_us = $&settle_us"
+  echo "{$node}_under_mv = $&under_mv"
+  echo "{$node}_over_mv = $&over_mv"
+  if settled > worst
+    let worst = settled
+  end
+end
+let settle_us = worst * 1e6
+echo "settle_us = $&settle_us"
+.endc
+.end
