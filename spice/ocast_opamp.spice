@@ -42,10 +42,10 @@ XM13 first    mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load
 
 * The nulling resistor is about ten times 1/gm of the output device, so the
 * zero sits near the crossover in the left half-plane. In reset, with the
-* 4 pF plate and the vcm node as load, 21 kOhm left 54 degrees at ff_hot;
-* 35 kOhm and 0.7 pF keep 63 degrees there and 11 dB of gain margin at
-* ss_cold, where the gain flattens near 0 dB above the zero.
-XM14 out      first   avdd   avdd  sg13_lv_pmos w=40u  l=1u    ng=8   $ 13.5 uA, weak inversion for gm
+* 4 pF plate and the vcm node as load, 21 kOhm left 54 degrees at ff_hot.
+* The output device is short, so its gate charges quickly after power-down
+* and its pole stays well above the crossover.
+XM14 out      first   avdd   avdd  sg13_lv_pmos w=20u  l=0.5u  ng=4   $ 13.5 uA, weak inversion, small gate
 XM15 out      nbias   avss   avss  sg13_lv_nmos w=28u  l=2u    ng=4   $ weak inversion, saturated at 0.15 V
 XR1  first    zero    avss   rppd  w=0.5u l=66u b=0                  $ 35 kOhm, zero near 7 MHz
 XC1  zero     out     cap_cmim w=21.6u l=21.6u                         $ 0.7 pF, unity gain near 5 MHz
