@@ -52,15 +52,16 @@ XWd    dout 0 cparasitic c=10f
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(xdut.xcore.vcm) v(xdut.xcore.outa) v(xdut.xcore.outb)
+.save v(xdut.xcore.vcm) v(xdut.xcore.outa) v(xdut.xcore.outb) v(avdd)
 
 .control
 tran 1n 4.06u 0 1n
 
 * Each node is read once a clock, 2 ns before the falling edge of clk1 on
 * which the controller could end the reset, and its final value is the last
-* read. The comparator strobes during reset too, so the nodes carry a ripple
-* of a few mV that repeats every clock.
+* read. A node that ends away from its level (vcm off 2/7 of the supply by
+* more than 10 %, an output more than 50 mV from vcm) never settled, and
+* counts as the whole window, so a dead op-amp or divider cannot pass.
 let release = 1060n
 let last = 30
 let reads = vector(last)
@@ -72,7 +73,17 @@ while k < last
 end
 
 let worst = 0
+let window = times[last - 1] + 100n - release
+let supply = v(avdd)[length(v(avdd)) - 1]
+let index = 0
 foreach node vcm outa outb
+  if index = 0
+    let level = 2 / 7 * supply
+    let allowed = 0.1 * level
+  else
+    let level = vcm_final
+    let allowed = 50m
+  end
   let k = 0
   while k < last
     let when = times[k]
@@ -90,11 +101,18 @@ foreach node vcm outa outb
     end
     let k = k - 1
   end
+  if abs(final - level) > allowed
+    let settled = window
+  end
   let lowest = vecmin(reads) - final
   let highest = vecmax(reads) - final
   let settle_us = settled * 1e6
   let under_mv = lowest * 1e3
   let over_mv = highest * 1e3
+  if index = 0
+    let vcm_final = final
+  end
+  let index = index + 1
   echo "{$node}_final_v = $&final"
   echo "{$node}_settle_us = $&settle_us"
   echo "{$node}_under_mv = $&under_mv"
