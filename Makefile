@@ -11,7 +11,7 @@ BUILD    := build
 
 CONTROLLER := $(BUILD)/ctrl/ocast_cosim.vvp $(BUILD)/ctrl/ocast_cosim_pair.vvp
 
-.PHONY: all build test unit signoff pending conversion bench clean
+.PHONY: all build layout test unit signoff pending conversion bench sweeps clean
 
 all: build
 
@@ -19,7 +19,7 @@ all: build
 # Controller for d_cosim
 # ----------------------------------------------------------------------------
 
-build: $(CONTROLLER)
+build: $(CONTROLLER) layout
 
 $(BUILD)/ctrl/ocast_cosim.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv
 	mkdir -p $(dir $@)
@@ -30,6 +30,33 @@ $(BUILD)/ctrl/ocast_cosim_pair.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv rtl/oca
 	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+# Magic draws every leaf and the core from the schematics, a fresh Magic
+# writes each GDS, and KLayout adds the resistors' EXTBlock to it.
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+DRAWN  := ocast_opamp ocast_comparator ocast_sense ocast_capacitors ocast_reset \
+          ocast_leg ocast_vcm ocast_timer ocast_core
+
+layout: $(LAYOUT)/ocast_core.gds $(LAYOUT)/ocast_core.spice
+
+$(LAYOUT)/ocast_core.gds: $(wildcard layout/*.tcl layout/cells/*.tcl spice/*.spice) layout/extblock.py
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/*.mag $(LAYOUT)/*.gds
+	(cd $(LAYOUT) && $(MAGIC) ../../layout/draw.tcl > draw.log 2>&1) \
+	    || { tail -20 $(LAYOUT)/draw.log; exit 1; }
+	for cell in $(DRAWN); do \
+	    (cd $(LAYOUT) && OCAST_CELL=$$cell $(MAGIC) ../../layout/write_gds.tcl > $$cell.log 2>&1) \
+	        || { tail -20 $(LAYOUT)/$$cell.log; exit 1; }; \
+	    klayout -zz -r layout/extblock.py -rd gds=$(LAYOUT)/$$cell.gds || exit 1; \
+	done
+
+$(LAYOUT)/ocast_core.spice: layout/core_netlist.py $(wildcard spice/*.spice)
+	$(PYTHON) layout/core_netlist.py $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -38,10 +65,19 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The verdict is the last line that signoff prints. SIGNOFF OPEN exits 0 and
-# lists what stays pending.
+# Every configuration in signoff/ is run whole: the drawn leaves and the core
+# first, since they take seconds, then the macro. The verdict of each is the
+# last line that signoff prints; SIGNOFF OPEN exits 0 and lists what stays
+# pending, and any other failure fails the target after the others have run.
+DRAWN_CONFIGS := $(patsubst %,signoff/%.toml,$(DRAWN))
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(DRAWN_CONFIGS) $(CONFIG); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Pending items (signoff/pending):"
@@ -56,6 +92,18 @@ conversion: build
 
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+
+# Each writes its section of sweeps/results.md, failures included.
+SWEEPS := crossings corners mismatch seeds
+
+sweeps: $(addprefix sweep-,$(SWEEPS))
+
+sweep-%: build
+	$(PYTHON) sweeps/record.py $*
 
 clean:
 	rm -rf $(BUILD)
