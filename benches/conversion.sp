@@ -12,10 +12,9 @@ OCAST conversion bench: one conversion of the whole macro with its controller
 * Supplies
 * ----------------------------------------------------------------------------
 
-* The replica pair and the bench drivers have supplies of their own, so that
-* avdd carries the macro and its reference source alone.
+* The bench drivers have a supply of their own, so that avdd carries the
+* macro and its reference source alone.
 Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
-Vrep   rep   0 PWL(0 0 {ramp} {vdd})
 Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
 * ----------------------------------------------------------------------------
@@ -48,52 +47,33 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .model to_analog  dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
 
 * ----------------------------------------------------------------------------
-* Replica pair for tau
-* ----------------------------------------------------------------------------
-
-* The replica selects are complementary, as in the macro, and change every clock at 60 ns, while every input is low.
-Vsel   sel_src 0 PULSE(0 {vdd} {first+60n} 100p 100p 99.9n 200n)
-XS1    rep_sel1 sel_src  rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
-XS2    rep_sel1 sel_src  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XS3    rep_sel2 rep_sel1 rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
-XS4    rep_sel2 rep_sel1 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-Xrbias rep 0 rep_iref 0 rep rep rep rep_idly1 rep_idly2          ocast_bias
-Xriref rep bench rep_iref bench_iref
-Xrp1   rep 0 clk1 0 rep rep_sel1 rep_idly1 rep_out1 rep_late1      ocast_path
-Xrp2   rep 0 clk2 0 rep rep_sel2 rep_idly2 rep_out2 rep_late2      ocast_path
-Xrpfd  rep 0 rep_out1 rep_out2 0 rep_up rep_dn                    ocast_pfd
-Xrstb  rep 0 rep_late1 rep_late2 0 rep_strobe                     ocast_strobe
-XWr1   rep_out1   0 cparasitic c=5f
-XWr2   rep_out2   0 cparasitic c=5f
-XWr3   rep_late1  0 cparasitic c=5f
-XWr4   rep_late2  0 cparasitic c=5f
-XWr5   rep_up     0 cparasitic c=15f
-XWr6   rep_dn     0 cparasitic c=15f
-XWr7   rep_strobe 0 cparasitic c=20f
-
-* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(clk1) v(clk2) v(rep_sel1) v(rep_sel2) v(rep_out1) v(rep_out2) v(pd_in) v(rst_in) v(ready) v(dout)
+* Tau comes from the macro's own paths. At every counted clock dout picks the
+* delayed clk1 path or the delayed clk2 path, so both path outputs are saved.
+.save v(clk1) v(clk2) v(xdut.clk1a) v(xdut.clk2a) v(pd_in) v(rst_in) v(ready) v(dout)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) i(vavdd)
 .save v(xdut.xcore.outa) v(xdut.xcore.outb)
 
-* A whole conversion holds about 400 devices over 84 clocks, so the relative
-* tolerance is eased to 1e-3. The step is capped at 0.2 ns because with 10 ns
-* steps a settled latch of the detector flipped inside one 1.5 ns step, with
-* no input edge, and locked the loop near count 0. One conversion takes about
-* 13 minutes on one core.
-.options method=trap reltol=1e-3
+* Any XSPICE device makes ngspice cut the truncation tolerance trtol from 7
+* to 1 for the whole circuit. The trapezoidal rule still rang on the latches
+* between edges, and at trtol 2 a detector flip-flop set with no input edge,
+* so the integration is gear. Gear needs trtol 0.5 to hold the pulse widths,
+* and tau then reads within 0.5 % of a trapezoidal run at reltol 1e-4. Steps
+* of 10 ns stopped inside a strobe with a time step too small, so they are
+* capped at 1 ns.
+.options method=gear reltol=1e-3 trtol=0.5
 
 .control
-tran 1n 8.5u 0 0.2n
+tran 1n 8.25u 0 1n
 let i_avdd = i(vavdd)
+let clk1a = v(xdut.clk1a)
+let clk2a = v(xdut.clk2a)
 let outa = v(xdut.xcore.outa)
 let outb = v(xdut.xcore.outb)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat clk1 clk2 rep_sel1 rep_sel2 rep_out1 rep_out2 pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6 i_avdd outa outb
+wrdata conversion.dat clk1 clk2 clk1a clk2a pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6 i_avdd outa outb
 .endc
 .end

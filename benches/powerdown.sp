@@ -49,12 +49,11 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 * The current is read over the second microsecond after power-down, when the
 * divider capacitor and the op-amp nodes have settled.
 
-* The tolerance and the 0.2 ns step cap are those of the conversion bench,
-* where larger steps let a settled latch of the detector flip.
-.options method=trap reltol=1e-3
+* Integration, tolerance and step cap are those of the conversion bench.
+.options method=gear reltol=1e-3 trtol=0.5
 
 .control
-tran 1n 11u 0 0.2n
+tran 1n 10.3u 0 1n
 meas tran off_at when v(pd_in)=0.6 rise=1 td=1u
 let window_start = off_at + 1u
 let window_stop  = off_at + 2u

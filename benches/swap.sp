@@ -55,12 +55,11 @@ Aout   [s6_d s5_d s4_d s3_d s2_d s1_d s0_d sready_d srst_d spd_d
 .save v(ready) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 .save v(swap_ready) v(swap_count0) v(swap_count1) v(swap_count2) v(swap_count3) v(swap_count4) v(swap_count5) v(swap_count6)
 
-* The tolerance and the 0.2 ns step cap are those of the conversion bench,
-* where larger steps let a settled latch of the detector flip.
-.options method=trap reltol=1e-3
+* Integration, tolerance and step cap are those of the conversion bench.
+.options method=gear reltol=1e-3 trtol=0.5
 
 .control
-tran 1n 8.5u 0 0.2n
+tran 1n 8.25u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata swap.dat ready count0 count1 count2 count3 count4 count5 count6 swap_ready swap_count0 swap_count1 swap_count2 swap_count3 swap_count4 swap_count5 swap_count6

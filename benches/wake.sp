@@ -45,46 +45,22 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .model to_analog  dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
 
 * ----------------------------------------------------------------------------
-* Replica pair for tau
-* ----------------------------------------------------------------------------
-
-* The replica selects are complementary, as in the macro, and change every clock at 80 ns, after clk2 has fallen.
-Vrep   rep   0 PWL(0 0 {ramp} {vdd})
-Vsel   sel_src 0 PULSE(0 {vdd} {first+80n} 100p 100p 99.9n 200n)
-XS1    rep_sel1 sel_src  rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
-XS2    rep_sel1 sel_src  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XS3    rep_sel2 rep_sel1 rep rep sg13_lv_pmos w=1u   l=0.13u ng=1
-XS4    rep_sel2 rep_sel1 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-Xrbias rep 0 rep_iref 0 rep rep rep rep_idly1 rep_idly2          ocast_bias
-Xriref rep bench rep_iref bench_iref
-Xrp1   rep 0 clk1 0 rep rep_sel1 rep_idly1 rep_out1 rep_late1      ocast_path
-Xrp2   rep 0 clk2 0 rep rep_sel2 rep_idly2 rep_out2 rep_late2      ocast_path
-Xrpfd  rep 0 rep_out1 rep_out2 0 rep_up rep_dn                    ocast_pfd
-Xrstb  rep 0 rep_late1 rep_late2 0 rep_strobe                     ocast_strobe
-XWr1   rep_out1   0 cparasitic c=5f
-XWr2   rep_out2   0 cparasitic c=5f
-XWr3   rep_late1  0 cparasitic c=5f
-XWr4   rep_late2  0 cparasitic c=5f
-XWr5   rep_up     0 cparasitic c=15f
-XWr6   rep_dn     0 cparasitic c=15f
-XWr7   rep_strobe 0 cparasitic c=20f
-
-* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(clk1) v(clk2) v(rep_sel1) v(rep_sel2) v(rep_out1) v(rep_out2) v(pd_in) v(rst_in) v(ready) v(dout)
+* Tau comes from the macro's own paths in the first conversion.
+.save v(clk1) v(clk2) v(xdut.clk1a) v(xdut.clk2a) v(pd_in) v(rst_in) v(ready) v(dout)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 
-* The tolerance and the 0.2 ns step cap are those of the conversion bench,
-* where larger steps let a settled latch of the detector flip.
-.options method=trap reltol=1e-3
+* Integration, tolerance and step cap are those of the conversion bench.
+.options method=gear reltol=1e-3 trtol=0.5
 
 .control
-tran 1n 19.5u 0 0.2n
+tran 1n 19.25u 0 1n
+let clk1a = v(xdut.clk1a)
+let clk2a = v(xdut.clk2a)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat clk1 clk2 rep_sel1 rep_sel2 rep_out1 rep_out2 pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6
+wrdata wake.dat clk1 clk2 clk1a clk2a pd_in rst_in ready dout count0 count1 count2 count3 count4 count5 count6
 .endc
 .end

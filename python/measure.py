@@ -117,30 +117,55 @@ def pin_skew(table, level, settle_clocks=2):
 
 
 # ----------------------------------------------------------------------------
-# Replica paths
+# Own paths
 # ----------------------------------------------------------------------------
 
-def path_tau(table, level, settle_clocks=2):
-    """tau1, tau2, their mean and the direct skew, from the replica pair and its alternating selects."""
+def path_tau(table, level, edges):
+    """tau1, tau2, their mean and the direct skew, from the macro's own paths at the counted clocks.
+
+    dout selects the delayed clk1 path when it is 1 and the delayed clk2 path
+    when it is 0, so every counted clock gives one delayed and one direct edge.
+    """
     time = column(table, "time")
-    figures = {}
-    direct = {}
-    for number in (1, 2):
-        select = column(table, f"rep_sel{number}")
-        inputs = crossings(time, column(table, f"clk{number}"), level)[settle_clocks:]
-        outputs = crossings(time, column(table, f"rep_out{number}"), level)
-        delays = following(inputs, outputs)
-        delayed = value_at(time, select, inputs) > level
-        if numpy.isnan(delays).any():
-            raise MeasureError(f"replica path {number}: an input edge has no output edge within {PATH_WINDOW * 1e9:g} ns")
-        if delayed.sum() < 2 or (~delayed).sum() < 2:
-            raise MeasureError(f"replica path {number}: fewer than two edges in a select state")
-        figures[f"tau{number}"] = float(delays[delayed].mean() - delays[~delayed].mean())
-        direct[number] = float(delays[~delayed].mean())
+    dout = column(table, "dout")
+    first = numpy.asarray(edges, dtype=float)
+    if len(first) < 4:
+        raise MeasureError(f"{len(first)} counted clocks, too few for tau")
+    period = clock_period(first)
+
+    second = crossings(time, column(table, "clk2"), level)
+    paired = numpy.full(len(first), math.nan)
+    for index, when in enumerate(first):
+        if len(second):
+            nearest = second[numpy.argmin(numpy.abs(second - when))]
+            if abs(nearest - when) < period / 4:
+                paired[index] = nearest
+    if numpy.isnan(paired).any():
+        raise MeasureError("clk2 has no rising edge near a counted clk1 edge")
+
+    delays = {}
+    selects = {}
+    for number, inputs in ((1, first), (2, paired)):
+        outputs = crossings(time, column(table, f"clk{number}a"), level)
+        delays[number] = following(inputs, outputs)
+        if numpy.isnan(delays[number]).any():
+            raise MeasureError(f"path {number}: a counted edge has no output edge within {PATH_WINDOW * 1e9:g} ns")
+        selects[number] = value_at(time, dout, inputs) > level
+    if (selects[1] != selects[2]).any():
+        raise MeasureError("dout changed between the clk1 and clk2 edges of a counted clock")
+
+    ones = selects[1]
+    if ones.sum() < 2 or (~ones).sum() < 2:
+        raise MeasureError(f"dout was 1 on {int(ones.sum())} of {len(ones)} counted clocks, fewer than two in a state")
+    figures = {
+        "tau1":        float(delays[1][ones].mean() - delays[1][~ones].mean()),
+        "tau2":        float(delays[2][~ones].mean() - delays[2][ones].mean()),
+        "direct_skew": float(delays[2][ones].mean() - delays[1][~ones].mean()),
+    }
     figures["tau"] = (figures["tau1"] + figures["tau2"]) / 2
-    figures["direct_skew"] = direct[2] - direct[1]
-    if figures["tau"] <= 0:
-        raise MeasureError(f"tau is {figures['tau'] * 1e12:.1f} ps, not positive")
+    for name in ("tau1", "tau2"):
+        if figures[name] <= 0:
+            raise MeasureError(f"{name} is {figures[name] * 1e12:.1f} ps, not positive")
     return figures
 
 
@@ -223,12 +248,12 @@ def supply_current(table, start, stop):
 
 
 def conversion_figures(table, level):
-    tau = path_tau(table, level)
     skew = pin_skew(table, level)
     found = conversions(table, level)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} conversions in the run, not one")
     one = found[0]
+    tau = path_tau(table, level, one["edges"])
     time = column(table, "time")
     ideal = 32 * (1 + skew / tau["tau"])
     inside = (time >= one["reset_end"]) & (time <= one["ready"])
@@ -253,12 +278,14 @@ def wake_figures(table, level):
     if len(found) != 2:
         raise MeasureError(f"{len(found)} conversions in the run, not two")
     first, second = found
-    ideal = 32 * (1 + pin_skew(table, level) / path_tau(table, level)["tau"])
+    tau = path_tau(table, level, first["edges"])
+    ideal = 32 * (1 + pin_skew(table, level) / tau["tau"])
     return {
         "count_first":  first["count"],
         "count_second": second["count"],
         "count_step":   first["count"] - second["count"],
         "first_error":  first["count"] - ideal,
+        "tau_ps":       tau["tau"] * 1e12,
         "ready_us":     max(one["ready"] - one["release"] for one in found) * 1e6,
     }
 

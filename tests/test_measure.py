@@ -35,23 +35,72 @@ def test_crossing_is_interpolated():
 
 
 # ----------------------------------------------------------------------------
-# Replica tau
+# Tau from the macro's own paths
 # ----------------------------------------------------------------------------
 
+def own_tau(tmp_path, signals):
+    read = table(tmp_path, signals)
+    edges = measure.conversions(read, LEVEL)[0]["edges"]
+    return measure.path_tau(read, LEVEL, edges)
+
+
 @pytest.mark.parametrize("tau1, tau2", [(1.0e-9, 1.04e-9), (1.04e-9, 1.0e-9)])
-def test_tau_from_replica_pair(tmp_path, tau1, tau2):
-    found = measure.path_tau(table(tmp_path, waveforms.conversion(400e-12, 45, tau1=tau1, tau2=tau2)), LEVEL)
+@pytest.mark.parametrize("skew, ones", [(400e-12, 45), (-800e-12, 7)])
+def test_tau_from_own_paths(tmp_path, tau1, tau2, skew, ones):
+    found = own_tau(tmp_path, waveforms.conversion(skew, ones, tau1=tau1, tau2=tau2))
     assert found["tau1"] == pytest.approx(tau1, abs=0.5e-12)
     assert found["tau2"] == pytest.approx(tau2, abs=0.5e-12)
     assert found["tau"] == pytest.approx((tau1 + tau2) / 2, abs=0.5e-12)
-    assert found["direct_skew"] == pytest.approx(15e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("direct1, direct2", [(200e-12, 215e-12), (215e-12, 200e-12)])
+def test_direct_skew_sign(tmp_path, direct1, direct2):
+    found = own_tau(tmp_path, waveforms.conversion(400e-12, 45, direct1=direct1, direct2=direct2))
+    assert found["direct_skew"] == pytest.approx(direct2 - direct1, abs=0.5e-12)
+
+
+def test_inverted_select_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        own_tau(tmp_path, waveforms.conversion(400e-12, 45, select_high=False))
+
+
+def test_exchanged_path_outputs_fail(tmp_path):
+    signals = waveforms.conversion(400e-12, 45)
+    signals["clk1a"], signals["clk2a"] = signals["clk2a"], signals["clk1a"]
+    with pytest.raises(measure.MeasureError, match="no output edge|not positive"):
+        own_tau(tmp_path, signals)
+
+
+def test_select_must_hold_across_the_clock(tmp_path):
+    signals = waveforms.conversion(400e-12, 45)
+    read = table(tmp_path, signals, "clean.dat")
+    edges = measure.conversions(read, LEVEL)[0]["edges"]
+    low = [when for when in edges if measure.value_at(read["time"], read["dout"], when) < LEVEL]
+    glitched = waveforms.Signal()
+    glitched.points = sorted(signals["dout"].points + [(low[0] + 150e-12, 0.0), (low[0] + 250e-12, waveforms.VDD),
+                                                       (low[0] + 600e-12, waveforms.VDD), (low[0] + 700e-12, 0.0)])
+    signals["dout"] = glitched
+    with pytest.raises(measure.MeasureError, match="dout changed"):
+        own_tau(tmp_path, signals)
 
 
 def test_tau_needs_both_select_states(tmp_path):
+    with pytest.raises(measure.MeasureError, match="fewer than two in a state"):
+        own_tau(tmp_path, waveforms.conversion(800e-12, 63))
+
+
+def test_tau_needs_every_path_edge(tmp_path):
     signals = waveforms.conversion(0.0, 32)
-    signals["rep_sel2"] = waveforms.Signal()
-    with pytest.raises(measure.MeasureError, match="select state"):
-        measure.path_tau(table(tmp_path, signals), LEVEL)
+    signals["clk2a"] = waveforms.Signal()
+    with pytest.raises(measure.MeasureError, match="path 2"):
+        own_tau(tmp_path, signals)
+
+
+def test_tau_needs_the_path_outputs(tmp_path):
+    signals = waveforms.conversion(0.0, 32)
+    del signals["clk1a"]
+    with pytest.raises(measure.MeasureError, match="no vector clk1a"):
+        measure.conversion_figures(table(tmp_path, signals), LEVEL)
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +115,7 @@ def test_conversion_count_and_error(tmp_path, skew, ones):
     assert found["count_error"] == pytest.approx(ones - ideal, abs=0.01)
     assert found["skew_ps"] == pytest.approx(skew * 1e12, abs=0.5)
     assert found["tau_ps"] == pytest.approx(1020, abs=0.5)
+    assert found["direct_skew_ps"] == pytest.approx(15, abs=0.5)
 
 
 def test_supply_current_counts_the_spikes(tmp_path):
@@ -106,6 +156,7 @@ def test_wake_step_and_first_error(tmp_path):
     assert found["count_step"] == 0
     assert found["count_first"] == 45
     assert found["first_error"] == pytest.approx(45 - 32 * (1 + 0.4 / 1.02), abs=0.01)
+    assert found["tau_ps"] == pytest.approx(1020, abs=0.5)
 
 
 @pytest.mark.parametrize("resets", [(16, 20), (20, 16)])

@@ -54,17 +54,19 @@ SPIKE_WIDTH = 1e-9     # 1 pC a clock, 10 uA at 10 MHz
 
 def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=215e-12,
                current=80e-6, outa_low=0.20, outb_low=0.22, controller_count=None, conversions=1,
-               reset_clocks=(16, 16)):
-    """A conversion bench's waveforms: the controller's lines, the replica pair and the supply."""
+               reset_clocks=(16, 16), select_high=True):
+    """A conversion bench's waveforms: the controller's lines, the path outputs and the supply.
+
+    The clk1 path is delayed where dout is high, or where it is low when
+    select_high is false, and the clk2 path in the other state.
+    """
     releases = [3, 90][:conversions]
     clocks = releases[-1] + 86
     signals = {
         "clk1":     clock(0.0, clocks),
         "clk2":     clock(skew, clocks),
-        "rep_sel1": Signal(),
-        "rep_sel2": Signal(VDD),
-        "rep_out1": Signal(),
-        "rep_out2": Signal(),
+        "clk1a":    Signal(),
+        "clk2a":    Signal(),
         "pd_in":    Signal(VDD),
         "rst_in":   Signal(VDD),
         "ready":    Signal(),
@@ -74,15 +76,6 @@ def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=2
         "outb":     Signal(0.35),
         **{f"count{bit}": Signal() for bit in range(7)},
     }
-
-    # replica pair, selects complementary as in the macro, toggled every clock
-    for k in range(clocks):
-        rising = FIRST + k * PERIOD
-        delayed = k % 2 == 1
-        signals["rep_sel1"].set(rising - 40e-9, VDD if delayed else 0.0)
-        signals["rep_sel2"].set(rising - 40e-9, 0.0 if delayed else VDD)
-        signals["rep_out1"].pulse(rising + direct1 + (tau1 if delayed else 0.0), 40e-9)
-        signals["rep_out2"].pulse(rising + skew + direct2 + (0.0 if delayed else tau2), 40e-9)
 
     # controller sequence with a known dout stream
     pattern = [1] * ones + [0] * (64 - ones)
@@ -110,6 +103,14 @@ def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=2
 
         signals["outa"].set(reset_end + 30 * PERIOD, outa_low).set(ready + PERIOD, 0.35)
         signals["outb"].set(reset_end + 31 * PERIOD, outb_low).set(ready + PERIOD, 0.35)
+
+    # path outputs, each clock's select taken from dout at its rising edge
+    dout_times, dout_levels = zip(*signals["dout"].points)
+    for k in range(clocks):
+        rising = FIRST + k * PERIOD
+        delayed = (numpy.interp(rising, dout_times, dout_levels) > VDD / 2) == select_high
+        signals["clk1a"].pulse(rising + direct1 + (tau1 if delayed else 0.0), 40e-9)
+        signals["clk2a"].pulse(rising + skew + direct2 + (0.0 if delayed else tau2), 40e-9)
     return signals
 
 
