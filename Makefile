@@ -98,7 +98,7 @@ bench: build
 # ----------------------------------------------------------------------------
 
 # Each writes its section of sweeps/results.md, failures included.
-SWEEPS := crossings corners mismatch seeds
+SWEEPS := crossings corners mismatch seeds tolerance
 
 sweeps: $(addprefix sweep-,$(SWEEPS))
 

@@ -65,21 +65,33 @@ VPIN  pin 0 pwl(0 0
 + 1200n 0   1200.1n {vdd} 1201.5n {vdd} 1201.6n 0
 + 1400n 0   1400.1n {vdd} 1402.0n {vdd} 1402.1n 0
 + 1600n 0   1600.1n {vdd} 1602.5n {vdd} 1602.6n 0)
+* The last inverter is the detector's output stage, 2 um and 4 um. A driver
+* twice as strong hid a loss that only the conversion showed.
 XD1   pmid  pin  0    0    sg13_lv_nmos w=4u l=0.13u ng=1
 XD2   pmid  pin  bsup bsup sg13_lv_pmos w=8u l=0.13u ng=1
-XD3   pulse pmid 0    0    sg13_lv_nmos w=4u l=0.13u ng=1
-XD4   pulse pmid bsup bsup sg13_lv_pmos w=8u l=0.13u ng=1
+XD3   pulse pmid 0    0    sg13_lv_nmos w=2u l=0.13u ng=1   $ as ocast_pfd XM26
+XD4   pulse pmid bsup bsup sg13_lv_pmos w=4u l=0.13u ng=1   $ as ocast_pfd XM25
 
 * ----------------------------------------------------------------------------
 * Charges and the straight-line fit
 * ----------------------------------------------------------------------------
 
+* Each window runs from 20 ns before one pulse to 20 ns before the next, so
+* the slow tail of each pulse, the line following the virtual ground back
+* to vcm, stays in its own window.
+
+* The far end rises above avdd when the drive opens and falls below vcm when
+* the dump releases, and rest takes both excursions from the virtual ground.
+* The intercept holds what is left of them. The residual is the larger of
+* its size and the worst width's distance from the line.
+
+* The line is fitted from 0.2 ns, since the detector never gives a leg a
+* shorter pulse (the overlap bench, leg_pulse_min). The 0.1 ns pulse is
+* still driven, and its charge is printed apart as short_fc.
 .control
-save i(vq) v(out) v(vcm)
+save i(vq) v(xl.far) v(avdd) v(vcm)
 tran 10p 1800n 0 1n
 let q=integ(i(vq))
-meas tran ileak1 avg i(vq) from=300n to=390n
-meas tran ileak2 avg i(vq) from=1700n to=1790n
 meas tran qa0 find q at=380n
 meas tran qa1 find q at=580n
 meas tran qa2 find q at=780n
@@ -88,33 +100,53 @@ meas tran qa4 find q at=1180n
 meas tran qa5 find q at=1380n
 meas tran qa6 find q at=1580n
 meas tran qa7 find q at=1780n
-compose tw values 0.1 0.2 0.5 1.0 1.5 2.0 2.5
-* The leg's idle current (drive device leakage, nA at ff_hot) flows in every
-* window alike; it is printed and taken out, so that each charge is the pulse's.
-let ileak=(ileak1+ileak2)/2
+
+* The idle current (drive device leakage, nA at ff_hot) is read before the
+* first pulse, where nothing else flows, and taken out of every window.
+meas tran ileak avg i(vq) from=300n to=380n
 let qleak=ileak*200e-9
+let leg_idle_na=ileak*1e9
+
+compose tw values 0.2 0.5 1.0 1.5 2.0 2.5
 let qf=tw*0
-let qf[0]=(qa1-qa0-qleak)*1e15
-let qf[1]=(qa2-qa1-qleak)*1e15
-let qf[2]=(qa3-qa2-qleak)*1e15
-let qf[3]=(qa4-qa3-qleak)*1e15
-let qf[4]=(qa5-qa4-qleak)*1e15
-let qf[5]=(qa6-qa5-qleak)*1e15
-let qf[6]=(qa7-qa6-qleak)*1e15
-let leakna=ileak*1e9
-let n=7
+let short_fc=(qa1-qa0-qleak)*1e15
+let qf[0]=(qa2-qa1-qleak)*1e15
+let qf[1]=(qa3-qa2-qleak)*1e15
+let qf[2]=(qa4-qa3-qleak)*1e15
+let qf[3]=(qa5-qa4-qleak)*1e15
+let qf[4]=(qa6-qa5-qleak)*1e15
+let qf[5]=(qa7-qa6-qleak)*1e15
+
+let n=6
 let st=n*mean(tw)
 let sq=n*mean(qf)
 let stt=n*mean(tw*tw)
 let stq=n*mean(tw*qf)
-let slope=(n*stq-st*sq)/(n*stt-st*st)
-let icpt=(sq-slope*st)/n
-let res=abs(qf-(icpt+slope*tw))
-let worst=vecmax(res)
-echo "leg_idle_na = $&leakna"
-echo "slope_ua = $&slope"
-echo "intercept_fc = $&icpt"
-echo "worst_residual_fc = $&worst"
+let slope_ua=(n*stq-st*sq)/(n*stt-st*st)
+let intercept_fc=(sq-slope_ua*st)/n
+let worst_residual_fc=vecmax(abs(qf-(intercept_fc+slope_ua*tw)))
+let residual_fc=abs(intercept_fc)
+if worst_residual_fc > residual_fc
+  let residual_fc=worst_residual_fc
+end
+
+* Far-end excursions around the 2.5 ns pulse. Above avdd the drive device's
+* drain junction is forward biased.
+meas tran supply  find v(avdd) at=1599n
+meas tran common  find v(vcm)  at=1599n
+meas tran far_top max  v(xl.far) from=1599n to=1610n
+meas tran far_low min  v(xl.far) from=1599n to=1610n
+let far_over_avdd_mv=(far_top-supply)*1e3
+let far_under_vcm_mv=(common-far_low)*1e3
+
+print leg_idle_na
+print short_fc
+print slope_ua
+print intercept_fc
+print worst_residual_fc
+print residual_fc
+print far_over_avdd_mv
+print far_under_vcm_mv
 .endc
 
 .end

@@ -26,95 +26,119 @@ Xiref  avdd bench iref bench_iref
 * Control lines
 * ----------------------------------------------------------------------------
 
-* No controller: power-down stays low, the integrators leave reset on the
-* falling edge at 560 ns, and the select alternates every clock at 60 ns,
-* while every input is low. The detector is held for two more clocks and
-* again after sixteen pulses, so both charge reads fall where the outputs
-* have settled and the strobe is low.
-Vpd    pd_src   0 0
-Vrst   rst_src  0 PWL(0 {vdd} 560n {vdd} 560.1n 0)
-Vhold  hold_src 0 PWL(0 {vdd} 760n {vdd} 760.1n 0 2360n 0 2360.1n {vdd})
+* No controller. Each line changes 1 ns after a falling edge of clk1, as the
+* controller's lines do, and reaches the macro through a bench driver.
+* Power-down is released on the falling edge at 260 ns, where a start raised
+* with the supplies would release it, and the integrators stay in reset for
+* 16 clocks, until the falling edge at 1860 ns. The detector and the strobe
+* are held by pd or rst, as in the macro, so the first pulse starts at
+* 1910 ns.
+.param release = {first+250n}
+.param resume  = {release+1600n}
+Vpd    pd_src   0 PWL(0 {vdd} {release+1n} {vdd} {release+1.1n} 0)
+Vrst   rst_src  0 PWL(0 {vdd} {resume+1n}  {vdd} {resume+1.1n}  0)
+Xdrvpd bench pd_src  pd_in  bench_driver
+Xdrvrs bench rst_src rst_in bench_driver
+
+* The select alternates every clock, changing at 60 ns while every input of
+* the detector and the multiplexers is low.
 Vsel   sel_src  0 PULSE(0 {vdd} {first+60n} 100p 100p 99.9n 200n)
-XS1    select   sel_src  bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
-XS2    select   sel_src  0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XH1    holdb    hold_src bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
-XH2    holdb    hold_src 0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
-XH3    hold     holdb    bench bench sg13_lv_pmos w=1u   l=0.13u ng=1
-XH4    hold     holdb    0     0     sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xdrvsl bench sel_src select bench_driver
 
 * ----------------------------------------------------------------------------
 * Paths, detector and integrators
 * ----------------------------------------------------------------------------
 
-Xctl    avdd 0 pd_src rst_src select pd pdb rst unused selectb spare ocast_control
+Xctl    avdd 0 pd_in rst_in select pd pdb rst hold selectb spare ocast_control
 Xbias   avdd 0 iref pd pdb iopa iopb idly1 idly2              ocast_bias
 Xpath1  avdd 0 clk1 pd pdb select  idly1 clk1a late1          ocast_path
 Xpath2  avdd 0 clk2 pd pdb selectb idly2 clk2a late2          ocast_path
 Xpfd    avdd 0 clk1a clk2a hold up dn                         ocast_pfd
-Xstrobe avdd 0 late1 late2 pd strobe                          ocast_strobe
+Xstrobe avdd 0 late1 late2 hold strobe                        ocast_strobe
 Xcore   avdd 0 up dn rst strobe pd pdb iopa iopb decision     ocast_core
 
-XW1 pd      0 cparasitic c=30f
-XW2 pdb     0 cparasitic c=30f
-XW3 rst     0 cparasitic c=10f
-XW4 hold    0 cparasitic c=5f
-XW5 select  0 cparasitic c=8f
-XW6 selectb 0 cparasitic c=8f
-XW7 clk1a   0 cparasitic c=5f
-XW8 clk2a   0 cparasitic c=5f
-XW9 late1   0 cparasitic c=5f
-XW10 late2  0 cparasitic c=5f
-XW11 up     0 cparasitic c=5f
-XW12 dn     0 cparasitic c=5f
-XW13 strobe 0 cparasitic c=5f
-XW14 iopa   0 cparasitic c=10f
-XW15 iopb   0 cparasitic c=10f
-XW16 idly1  0 cparasitic c=10f
-XW17 idly2  0 cparasitic c=10f
-XW18 spare  0 cparasitic c=2f
-XW20 unused 0 cparasitic c=2f
+XW1  pd       0 cparasitic c=30f
+XW2  pdb      0 cparasitic c=30f
+XW3  rst      0 cparasitic c=10f
+XW4  hold     0 cparasitic c=5f
+XW5  select   0 cparasitic c=8f
+XW6  selectb  0 cparasitic c=8f
+XW7  clk1a    0 cparasitic c=5f
+XW8  clk2a    0 cparasitic c=5f
+XW9  late1    0 cparasitic c=5f
+XW10 late2    0 cparasitic c=5f
+XW11 up       0 cparasitic c=5f
+XW12 dn       0 cparasitic c=5f
+XW13 strobe   0 cparasitic c=5f
+XW14 iopa     0 cparasitic c=10f
+XW15 iopb     0 cparasitic c=10f
+XW16 idly1    0 cparasitic c=10f
+XW17 idly2    0 cparasitic c=10f
+XW18 spare    0 cparasitic c=2f
 XW19 decision 0 cparasitic c=8f
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-* The charge is read at 740 ns, before the first pulse at 810 ns, and at
-* 2740 ns, 430 ns after the sixteenth, each time 30 ns after a rising edge.
-.save v(xcore.outa) v(xcore.outb)
+.save v(xcore.inma) v(xcore.outa) v(xcore.inmb) v(xcore.outb)
 
-* The figure is a ratio of two charges from the same circuit, which the
-* eased tolerance leaves far below a picosecond.
-* The tolerance and the 0.2 ns step cap are those of the conversion bench,
-* where larger steps let a settled latch of the detector flip.
+* The leg's far end moves within tens of picoseconds. At a relative
+* tolerance of 1e-3 the trapezoidal rule rang on it through the dump, the
+* charge of each pulse wandered by up to 1 mV from clock to clock, and the
+* nominal sample read -10.0 ps against -2.1 ps at 1e-4 and -1.2 ps at 1e-5.
+* At 1e-4 a 1 ns step cap reads -1.2 ps, as the 0.2 ns cap of the conversion
+* bench does within a picosecond, in a fifth less time. The widest mismatch
+* sample read 31.2 ps here and 28.6 ps at 1e-5.
 
-* A 1 TOhm shunt on every node lets mismatch sample 8 run through, which
-* otherwise stops at 672 ns with a time step too small at iref. It draws
+* A 1 TOhm shunt on every node lets a mismatch sample run through that
+* otherwise stopped at 672 ns with a time step too small at iref. It draws
 * under 1 pA from the virtual grounds, about 0.6 fC over the sixteen clocks,
 * and equally on both sides.
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-4 rshunt=1e12
 
+* Each integrator's charge is read as the voltage across its capacitor, 45 ns
+* after the first and the seventeenth pulse and just before the strobe, so
+* both reads follow a pulse and a comparator kick alike. Within a clock the
+* kick moves the outputs by 30 mV and the virtual grounds by 25 mV, which
+* settle only late in the clock, so neither an output alone nor a read at the
+* first pulse, 50 ns after the reset ends, gives the charge. The read times
+* follow from first and release.
 .control
-tran 1n 2.75u 0 0.2n
-meas tran a_start find v(xcore.outa) at=740n
-meas tran b_start find v(xcore.outb) at=740n
-meas tran a_stop  find v(xcore.outa) at=2740n
-meas tran b_stop  find v(xcore.outb) at=2740n
-let net_zero = (b_stop - b_start) - (a_stop - a_start)
-set net_zero = $&net_zero
+tran 1n 3.556u 0 1n
+let across_a = v(xcore.inma) - v(xcore.outa)
+let across_b = v(xcore.inmb) - v(xcore.outb)
+meas tran a_start find across_a at=1955n
+meas tran b_start find across_b at=1955n
+meas tran a_stop  find across_a at=3555n
+meas tran b_stop  find across_b at=3555n
+let charge_a_zero = a_stop - a_start
+let charge_b_zero = b_stop - b_start
+set charge_a_zero = $&charge_a_zero
+set charge_b_zero = $&charge_b_zero
 
 alterparam skew = 0.2n
 reset
-tran 1n 2.75u 0 0.2n
-meas tran a_start_known find v(xcore.outa) at=740n
-meas tran b_start_known find v(xcore.outb) at=740n
-meas tran a_stop_known  find v(xcore.outa) at=2740n
-meas tran b_stop_known  find v(xcore.outb) at=2740n
-let net_known = (b_stop_known - b_start_known) - (a_stop_known - a_start_known)
+tran 1n 3.556u 0 1n
+let across_a = v(xcore.inma) - v(xcore.outa)
+let across_b = v(xcore.inmb) - v(xcore.outb)
+meas tran a_start_known find across_a at=1955n
+meas tran b_start_known find across_b at=1955n
+meas tran a_stop_known  find across_a at=3555n
+meas tran b_stop_known  find across_b at=3555n
+let charge_a_known = a_stop_known - a_start_known
+let charge_b_known = b_stop_known - b_start_known
 
-* The first run's result is carried over as a variable, because its vectors
-* stay with the first plot.
-let offset_ps = -$net_zero / (net_known - $net_zero) * 200
+* The first run's charges are carried over as variables, because its vectors
+* stay with the first plot. Each side's response to the known skew is
+* printed, so that a side that has lost it shows at once.
+let net_zero  = $charge_a_zero - $charge_b_zero
+let net_known = charge_a_known - charge_b_known
+let offset_ps = -net_zero / (net_known - net_zero) * 200
+let response_a_mv = (charge_a_known - $charge_a_zero) * 1e3
+let response_b_mv = (charge_b_known - $charge_b_zero) * 1e3
 print offset_ps
+print response_a_mv
+print response_b_mv
 .endc
 .end

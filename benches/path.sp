@@ -10,6 +10,7 @@ OCAST path bench: tau1, tau2, tau and direct skew of the two clock paths
 .include ../spice/ocast_pfd.spice
 .include ../spice/ocast_strobe.spice
 .include ../spice/ocast_comparator.spice
+.include fixture.spice
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -38,20 +39,14 @@ XMA     iopa     iopa     avdd     avdd   sg13_lv_pmos w=2u l=2u ng=1
 XMB     iopb     iopb     avdd     avdd   sg13_lv_pmos w=2u l=2u ng=1
 
 * ----------------------------------------------------------------------------
-* Clock drivers: 100 ps edges into inverter pairs
+* Clock drivers: the conversion benches' own, with their pin wire
 * ----------------------------------------------------------------------------
 
 * Rising edges at 10 ns + k x 100 ns, both clocks at zero skew.
 Vclk1   src1     0        pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
 Vclk2   src2     0        pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
-XD1     mid1     src1     drive    drive  sg13_lv_pmos w=2u l=0.13u ng=1
-XD2     mid1     src1     0        0      sg13_lv_nmos w=1u l=0.13u ng=1
-XD3     clk1     mid1     drive    drive  sg13_lv_pmos w=4u l=0.13u ng=2
-XD4     clk1     mid1     0        0      sg13_lv_nmos w=2u l=0.13u ng=1
-XD5     mid2     src2     drive    drive  sg13_lv_pmos w=2u l=0.13u ng=1
-XD6     mid2     src2     0        0      sg13_lv_nmos w=1u l=0.13u ng=1
-XD7     clk2     mid2     drive    drive  sg13_lv_pmos w=4u l=0.13u ng=2
-XD8     clk2     mid2     0        0      sg13_lv_nmos w=2u l=0.13u ng=1
+Xdrv1   drive    src1     clk1     bench_driver
+Xdrv2   drive    src2     clk2     bench_driver
 
 * ----------------------------------------------------------------------------
 * Selects: toggled every clock while the clocks are low
@@ -72,8 +67,8 @@ Xpath1  avdd 0 clk1 pd pdb sel1 idly1 out1 late1 ocast_path
 Xpath2  avdd 0 clk2 pd pdb sel2 idly2 out2 late2 ocast_path
 XW1     out1     0        cparasitic c=5f
 XW2     out2     0        cparasitic c=5f
-XW3     late1    0        cparasitic c=10f
-XW4     late2    0        cparasitic c=10f
+XW3     late1    0        cparasitic c=5f                   $ as in ocast_analog
+XW4     late2    0        cparasitic c=5f
 
 Xpfd    avdd 0 out1 out2 pd up dn ocast_pfd
 Xstrobe avdd 0 late1 late2 pd strobe ocast_strobe
@@ -101,6 +96,7 @@ let direct1 = 0
 let direct2 = 0
 let delayed1 = 0
 let delayed2 = 0
+let found = 0
 let k = 3
 while k <= 10
   meas tran d1 trig v(clk1) val=$&half rise=$&k targ v(out1) val=$&half rise=$&k > /dev/null
@@ -112,17 +108,29 @@ while k <= 10
     let direct1 = direct1 + d1/4
     let delayed2 = delayed2 + d2/4
   end
+  if d1 > 0 & d2 > 0
+    let found = found + 1
+  end
   let d1 = 0
   let d2 = 0
   let k = k + 1
 end
+
+* A failed measure keeps its old value, so each is cleared after use and
+* counted. With any missing, no figure is printed and the bench fails.
+if found < 8
+  echo "path: $&found of 8 clocks measured"
+  quit 1
+end
 let tau1_ps = (delayed1 - direct1)*1e12
 let tau2_ps = (delayed2 - direct2)*1e12
 let tau_ps = (tau1_ps + tau2_ps)/2
+let tau_gap_ps = tau1_ps - tau2_ps
 let skew_ps = (direct2 - direct1)*1e12
 print tau1_ps
 print tau2_ps
 print tau_ps
+print tau_gap_ps
 print skew_ps
 .endc
 

@@ -162,6 +162,93 @@ with both delayed clocks low and falls about 26 ns later. With 40 % and
 strobe before the next rising edge, an estimate from its 30 ns delay that
 was not simulated.
 
+1.14 Start-up of vcm and the followers
+--------------------------------------
+
+The start-up bench, run on the first cut of the core, read 1.55 us from
+power-down release to vcm and both outputs within 1 mV of their final
+values at tt, against a 1.6 us reset. vcm rose to 0.26 V, fell back as the
+plates loaded it, and overshot to 0.57 V, and both followers sat at 0 V for
+600 ns and then swung to 0.66 V. Three causes stacked up. The op-amp's sink
+gates (394 um2) charged from a 1.25 uA branch in about 600 ns, so the first
+stage could not pull the output device's gate down. While a follower
+swung, its plate, held on vcm through 10 kOhm, pulled the 24 kOhm divider
+with 4 pF, and vcm then recovered with a time constant near 250 ns. The
+comparator kicked the outputs by about 15 mV at every strobe of the reset.
+
+The sink branch now carries 2.5 uA into 2 um sinks, and nbias is up within
+150 ns. A new leaf, ocast_timer, holds a signal early high for about
+620 ns after release, and while it is high each reset leaf joins its plate
+to its own output, so the swinging followers draw nothing from vcm. The
+strobe idles with the detector through the reset. A shorter output device
+(20 um by 0.5 um) halves the time its gate takes to come down. The
+settling then read 0.6 us at tt and ss_cold and 0.5 us at ff_hot, and at
+most 0.6 us at the five crossings (schematic, startup bench).
+
+A first timer of about 520 ns ended before the followers had settled at
+ss with fast passives (0.90 us), because its RC is shortest there while the
+op-amps are slowest. The timer was lengthened by a fifth.
+
+1.15 Op-amp margin in reset at ff_hot
+-------------------------------------
+
+Loaded with the core's own cells, the op-amp kept 64 degrees at tt but
+54.8 degrees at ff_hot in reset, where it drives the 4 pF plate through the
+vcm node. The nulling resistor of 21 kOhm put its zero near 20 MHz, too far
+above the 3.6 MHz crossover to lend phase there. At 35 kOhm with a 0.7 pF
+Miller capacitor, and with the shorter output device of 1.14, the lowest
+margin is 70.9 degrees at ff_hot and 68.2 degrees over the crossings, with
+at least 11.3 dB of gain margin (schematic, opamp_loop). 40 kOhm gave a
+little more margin but only 10 dB of gain margin at ss_cold, where the loop
+gain flattens near 0 dB above the zero.
+
+1.16 Leg on its drawing
+-----------------------
+
+The first extraction of the drawn leg put 15 to 26 fF of wiring on each
+sequencer node, against a few femtofarads of gates in the schematic. A
+0.1 ns pulse then gave no charge, a 0.2 ns pulse lost 0.6 fC against the
+line, and a tt conversion at +0.4 ns counted 40 against 45.2. The leaves
+were swapped for their schematics one at a time, and only the leg moved the
+count. Spreading the leg's tracks to a 1.5 um pitch took the coupling
+between sequencer nodes (18 fF from the timer to dumpb) away, and the
+counts at -0.8, +0.4 and +0.8 ns became 7, 44 and 57, still 1.2 to 1.4
+counts off.
+
+Each stage of the drive chain is now sized for its wiring. The first such
+cut let a 0.1 ns pulse half open the drive while the timer, charged from
+the drive gate, stayed low, so the far end was left undumped and 3 to 11 fC
+followed the pulse. The timer now charges from the first inverter's output,
+one stage ahead of the drive gate. The gap between the drive's end and the
+dump's start had also grown, to about 0.2 ns at ss_cold, with the far end
+floating near avdd, and the intercept read 1.4 to 2.3 fC. A wider dump
+NAND, a 6 um dump driver and a 4 um dump device bring the gap to 63 ps at
+ff_hot, 89 ps at tt and 137 ps at ss_cold. The weak pull-up that ends the
+dump now drove the larger driver and stretched the dump to 2.6 to 3.3 ns,
+which raises the share of op-amp offset that the leg carries, so it is
+1 um wide and the dump lasts 1.2 to 1.5 ns.
+
+The 1.5 um pitch also moved the metal3 straps that join the fingers of a
+two-finger device off their contacts, since they sat half a pitch from the
+contact's centre. KLayout reported two Via2 enclosures (V2.c1) on the drive
+device. The straps now stay within the contact at any pitch.
+
+1.17 Detector output stage
+--------------------------
+
+With the drive chain sized for its wiring, the leg bench read a straight
+line from 0.2 ns, but conversions on the drawn leg at tt counted 7, 44 and
+56 at -0.8, +0.4 and +0.8 ns, errors of +1.31, -1.18 and -2.41, and
+ss_cold and ff_hot erred by 1.9 to 2.3 counts at plus and minus 0.8 ns.
+The leg bench drove the pulse with a 4 um and 8 um inverter, the detector
+with 0.5 um and 1 um, into a leg input that had grown to 10 um of gates and
+16 fF of wiring. Driven as the detector drove it, the leg swallowed the
+0.2 ns pulse and its intercept fell to -1.2 fC. The detector's output stage
+is now 2 um and 4 um behind a 2 um NAND, and the leg bench drives through
+an inverter of the same size. The conversions on the drawn core then erred
+by +0.32, -0.16 and -0.42 at tt, +0.92 and -1.07 at ss_cold and +0.21 and
+-1.31 at ff_hot (one run each, conversion bench).
+
 2. Benches
 ==========
 

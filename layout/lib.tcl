@@ -458,7 +458,7 @@ proc ocast::straps {name layers orient x y} {
 
     lassign $net($name) drain gate source body
     set middle [expr {($sy1 + $sy2) / 2}]
-    set offset [expr {$ocast::rule(pitch) / 2}]
+    set offset [expr {min($ocast::rule(pitch), $sy2 - $sy1 - 0.4) / 2}]
     foreach netname [list $drain $source] level [list [expr {$middle + $offset}] \
                                                        [expr {$middle - $offset}]] first {0 1} {
         set xs {}

@@ -33,12 +33,12 @@ XM18  qb_a     q_a      avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM19  qb_a     rstb     stack5_a avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XM20  stack5_a q_a      avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-XM21  drive_a  q_a      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ NAND(q, rstb): reset ends up at once
-XM22  drive_a  rstb     avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XM23  drive_a  q_a      stack0_a avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM24  stack0_a rstb     avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM25  up       drive_a  avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XM26  up       drive_a  avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XM21  drive_a  q_a      avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NAND(q, rstb): reset ends up at once
+XM22  drive_a  rstb     avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XM23  drive_a  q_a      stack0_a avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM24  stack0_a rstb     avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM25  up       drive_a  avdd     avdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ output stage for the leg input and 50 um
+XM26  up       drive_a  avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Flip-flop on b (drives dn)
@@ -67,12 +67,12 @@ XM44  qb_b     q_b      avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM45  qb_b     rstb     stack5_b avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XM46  stack5_b q_b      avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-XM47  drive_b  q_b      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1   $ NAND(q, rstb): reset ends dn at once
-XM48  drive_b  rstb     avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XM49  drive_b  q_b      stack0_b avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM50  stack0_b rstb     avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XM51  dn       drive_b  avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XM52  dn       drive_b  avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XM47  drive_b  q_b      avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NAND(q, rstb): reset ends dn at once
+XM48  drive_b  rstb     avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XM49  drive_b  q_b      stack0_b avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM50  stack0_b rstb     avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM51  dn       drive_b  avdd     avdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ output stage for the leg input and 50 um
+XM52  dn       drive_b  avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Reset with delay

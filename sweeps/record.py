@@ -16,6 +16,11 @@ SIGNOFF   = "signoff"
 CONFIG    = "signoff/ocast.toml"
 CROSSINGS = "sweeps/crossings.toml"
 RUNS      = ROOT / "build" / "sweeps"
+TIGHT     = "build/sweeps/tolerance.toml"
+
+# The conversion deck's own tolerance line, and the one ten times tighter
+CI_OPTIONS    = ".options method=gear reltol=1e-3 trtol=0.5"
+TIGHT_OPTIONS = ".options method=gear reltol=1e-4 trtol=0.5"
 
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
 CROSSED   = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives"]
@@ -55,6 +60,10 @@ def cases(sweep):
         for corner in ("tt", "ss_cold"):
             for skew in ("-0.8n", "0.8n"):
                 found.append(case(sweep, CONFIG, "conversion", corner, CONVERSION, skew=skew, samples=20))
+    elif sweep == "tolerance":
+        for skew in ("-0.8n", "0.8n"):
+            found.append(case(sweep, CONFIG, "conversion", "tt", CONVERSION, skew=skew))
+            found.append(case(sweep, TIGHT, "conversion_tight", "tt", CONVERSION, skew=skew))
     elif sweep == "seeds":
         found.append(case(sweep, CONFIG, "path", "tt", BLOCKS["path"], samples=20))
         found.append(case(sweep, CONFIG, "comparator", "tt", BLOCKS["comparator"], samples=20))
@@ -78,6 +87,30 @@ def command(one, folder):
         words += ["--at", "skew=" + one["skew"]]
     words += ["--samples", str(one["samples"] or 0)]
     return words
+
+
+# ----------------------------------------------------------------------------
+# Conversion deck at a tenfold tighter tolerance
+# ----------------------------------------------------------------------------
+
+def write_tight():
+    """A copy of the conversion deck with reltol 1e-4, and a configuration that adds it."""
+    deck = (ROOT / "benches" / "conversion.sp").read_text()
+    if deck.count(CI_OPTIONS) != 1:
+        raise SystemExit("benches/conversion.sp: the tolerance line is not the expected one")
+    deck = deck.replace(CI_OPTIONS, TIGHT_OPTIONS)
+    deck = deck.replace(".include blocks.spice", ".include ../../../benches/blocks.spice")
+    folder = RUNS / "tolerance"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "conversion.sp").write_text(deck)
+    (ROOT / TIGHT).write_text(
+        "# Written by sweeps/record.py: the conversion bench at reltol 1e-4\n"
+        'include = "signoff/ocast.toml"\n\n'
+        "[[bench]]\n"
+        'name    = "conversion_tight"\n'
+        'deck    = "build/sweeps/tolerance/conversion.sp"\n'
+        'post    = "python3 python/measure.py conversion"\n'
+        "minutes = 90\n")
 
 
 # ----------------------------------------------------------------------------
@@ -173,12 +206,14 @@ def write(sweep, text):
 
 def main():
     parser = argparse.ArgumentParser(prog="record.py")
-    parser.add_argument("sweep", choices=["crossings", "corners", "mismatch", "seeds"])
+    parser.add_argument("sweep", choices=["crossings", "corners", "mismatch", "seeds", "tolerance"])
     parser.add_argument("--jobs", type=int, default=None,
                         help="signoff runs at once (default 6, or 1 where signoff runs the samples itself)")
     options = parser.parse_args()
 
     RUNS.mkdir(parents=True, exist_ok=True)
+    if options.sweep == "tolerance":
+        write_tight()
     found = cases(options.sweep)
     jobs = options.jobs or (1 if any(one["samples"] for one in found) else 6)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
