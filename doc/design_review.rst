@@ -130,3 +130,117 @@ They are listed below with their outcome in this design.
      - The op-amp is compensated for the reset load, and the opamp_loop
        bench runs both states on the real ocast_vcm.
      - opamp_loop prints the lower phase margin of the two states
+
+3. Third round
+==============
+
+The landed circuit was simulated whole, and the plan for the drawn core was
+read again. Each case below failed in a run of the landed design or in the
+plan, and is listed with its outcome. Figures marked extracted come from
+benches on the drawn leaves, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - One conversion took 11 minutes on one core (66,288 time points),
+       and a 0.2 ns step cap hid a detector flip-flop that set without an
+       input edge.
+     - Serious
+     - The replica pair is gone and tau comes from the macro's own paths.
+       ngspice cuts trtol to 1 whenever an XSPICE device is present, and
+       the trapezoidal rule then rang on the latches between edges; the
+       flip was numerical, since the detector is fully static. The deck
+       runs gear with trtol 0.5 and a 1 ns cap. A trapezoidal deck of the
+       same cut ran 2.42 times faster than the landed deck side by side
+       (470 s against 1137 s); the gear deck takes about 8.5 minutes on
+       the schematic and was not timed side by side.
+     - conversion bench; conversion_time stays pending
+   * - R13
+     - The replica read tau 3 % under the path bench, worth 0.4 count at
+       0.8 ns, and the count depended on the simulator's tolerance.
+     - Serious
+     - Tau is read from the counted clocks' own path edges. The gap was
+       the path bench's heavier load on the delayed node. The path cells
+       in the conversions read tau within 0.5 % of the path bench at tt,
+       ss_cold and ff_hot.
+     - conversion bench; path bench; `make sweep-tolerance` records
+       plus and minus 0.8 ns at reltol 1e-3 and 1e-4
+   * - R14
+     - The offset bench ended reset 555 ns after the supply ramp, with vcm
+       and the outputs still moving.
+     - Serious
+     - The bench releases power-down on a falling clk1 edge at 260 ns and
+       ends the reset 16 clocks later, at 1860 ns, as the controller does.
+     - offset row
+   * - R15
+     - Two mismatch samples lost most of the up side's response.
+     - Serious
+     - No circuit fault was found. At reltol 1e-3 the trapezoidal rule
+       rang on the leg's far end and moved charge that the circuit does
+       not move. The offset bench runs the trapezoidal rule at reltol 1e-4
+       with a 1 ns cap, and both samples then respond normally.
+     - offset row over 20 samples
+   * - R16
+     - After power-down release vcm was pulled about by the plates, and at
+       ss_cold the followers settled only near 1.4 us against a 1.6 us
+       reset.
+     - Serious
+     - A faster op-amp bias, a shorter output device and a start-up timer
+       leaf (ocast_timer) that joins each plate to its own output while
+       the followers swing (failures 1.14).
+     - startup bench; project row startup_settle, at most 1.0 us
+   * - R17
+     - The leg's far end rose 0.2 V above avdd and fell 165 mV below vcm,
+       and its residual charge depended on two effects cancelling.
+     - Moderate
+     - The leg bench prints the residual per pulse at every corner over
+       20 seeds. On the drawn leg it is at most 0.50 fC, and the far end
+       rises 66 to 109 mV above avdd (failures 1.16 and 1.17).
+     - project rows leg_residual and leg_pulse_min; ocast_leg.toml
+   * - R18
+     - opamp_pm was 52.2 degrees at ff_hot, the count at +0.8 ns read low
+       at every corner, and opamp_loop loaded the op-amp with copies.
+     - Moderate
+     - A 35 kOhm nulling resistor and 0.7 pF (failures 1.15). opamp_loop
+       loads the op-amp with the core's own leaves. The +0.8 ns error is
+       mostly the count's truncation, which reads on average half the
+       ideal count's fraction low, with a fine error near 0.2 count. It
+       was not reduced. On the drawn core a further count remains at
+       +0.8 ns at ss_cold and ff_hot (-1.07 and -1.31), not yet explained.
+     - opamp_pm on the extraction at every corner; count_corners
+   * - R19
+     - Accuracy and speed pulled apart: the eased tolerance alone took
+       1.4 % off tau.
+     - Serious
+     - Accuracy first, as in R13, and speed as far as it then went.
+     - R12 and R13
+   * - R20
+     - The plan's leaves left 66 core devices in unlisted parents, the
+       kit's cparasitic is an ideal element to LVS, and Magic writes rppd
+       without EXTBlock.
+     - Serious
+     - Every core device sits in one of eight drawn leaves, and the
+       parents hold wiring only. layout/core_netlist.py writes the core
+       netlist without wire loads for the whole-core check, and
+       layout/extblock.py adds layer 111/0 to each built GDS.
+     - a configuration of kind analog for each leaf and for the core
+   * - R21
+     - A faithful model follows a slipped block, so model_agreement does
+       not move under a fault.
+     - Serious
+     - Comes with the model.
+     - listed as pending (fault_circuit_model)
+   * - R22
+     - A crossing added as a corner of signoff/ocast.toml would run every
+       row there.
+     - Moderate
+     - The crossings stand in sweeps/crossings.toml, which is not a
+       sign-off configuration, and sweeps/record.py runs them outside CI.
+     - `make sweep-crossings`, `make sweep-corners`

@@ -327,3 +327,49 @@ cheapest. The sample then read 54.7 ps. Of the other nineteen samples,
 sixteen moved by less than 0.5 ps, sample 17 by 1.3 ps and sample 10 by
 4.9 ps, and sample 19, whose response to the known skew is about twelve
 times smaller than the others', moved from -910 ps to -1844 ps.
+
+2.6 Conversion settings and speed
+---------------------------------
+
+The settings of 2.1, 2.2 and 2.4 were replaced. ngspice cuts the truncation
+tolerance trtol from 7 to 1 for the whole circuit whenever an XSPICE device
+is present, so the landed deck ran at trtol 1 without saying so. At trtol 2
+the trapezoidal rule rang on the latches between edges and a detector
+flip-flop set with no input edge, the flip of 2.4. The detector is fully
+static, so that flip was numerical and not a held-latch fault. The
+conversion-type benches now run gear with trtol 0.5 and a 1 ns step cap, and
+take tau from the macro's own paths instead of a replica pair.
+
+A trapezoidal deck without the replica, at trtol 1 and a 1 ns cap, ran side
+by side with the landed deck at tt in 470 s against 1137 s (32,389 against
+66,292 time points). The gear deck took about 8.5 minutes on the schematic,
+not timed beside the landed deck, and about 16 minutes on the drawn core
+with seven runs sharing eight cores. Both miss the 4 minutes aimed at, and
+conversion_time stays pending.
+
+2.7 Tau gap of the replica
+--------------------------
+
+The replica read tau 3 % under the path bench. The path bench loaded each
+delayed node with 10 fF, twice the macro's estimate, and the eased
+tolerance of the old deck took a further 1.5 % off every pulse. With the
+macro's 5 fF on the delayed nodes the path bench reads 972 ps at tt,
+984 ps at ss_cold and 941 ps at ff_hot, and the path cells in a conversion
+read within 0.5 % of that.
+
+2.8 Offset bench tolerance
+--------------------------
+
+Samples 17 and 19 of the offset row lost most of the up side's response
+(R15). No block showed a fault: at reltol 1e-3 the trapezoidal rule rang
+on the leg's far end, and the ringing moved charge that the circuit does
+not, while at reltol 1e-4 both samples responded like the others. The offset
+bench now follows the controller's sequence (R14) and runs the trapezoidal
+rule at reltol 1e-4 with a 1 ns cap.
+
+The row first read 59.6 ps on the schematic. With the leg's dump cut from
+1.5 to 1.9 ns down to 0.75 to 0.9 ns it read 48.0 ps against 50 ps (sigma
+15.9 ps), met on the schematic. A third attempt that
+quadrupled the delay cells' starving mirror to cut their mismatch was
+dropped, because tau rose to 1356 ps. The op-amp's own offset, about
+2.3 mV sigma, reaches the count through the leg at about 4 ps a millivolt.

@@ -151,7 +151,9 @@ def run(one, index):
         summary[key] = values
 
     rows = [line.strip() for line in printed if line.startswith("row ")]
-    errors = [line.strip() for line in printed if "error" in line.lower() or "gave no value" in line]
+    # A figure such as count_error is no error, so the word must stand alone
+    errors = [line.strip() for line in printed
+              if re.search(r"\berror\b", line, re.IGNORECASE) or "gave no value" in line]
     expected = one["samples"] or 1
     missing = [key for key, values in summary.items() if len(values) < expected]
     if result.returncode != 0 or missing or errors:

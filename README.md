@@ -3,7 +3,7 @@
 OCAST is a first-order delta-sigma time-to-digital converter hard macro on
 IHP SG13G2, built from sg13_lv devices at 1.2 V. It measures the skew between
 two repeating 10 MHz edges, clk1 and clk2, over plus and minus 0.9 ns at
-tau/32 (about 31 ps) a count, draws about 100 uA from avdd while converting
+tau/32 (about 31 ps) a count, draws about 110 uA from avdd while converting
 and a fraction of a microampere in power-down. Firmware raises start, waits for
 ready, reads count[6:0] and drops start, after which the macro powers itself
 down.
@@ -40,37 +40,60 @@ balances the charge of the two integrators, so the number of ones in 64
 clocks is 32(1 + skew/tau), with skew positive when clk1 leads and tau the
 measured path delay difference between the two multiplexer states.
 
+The core (ocast_core) holds the two integrators, the divider and the
+comparator. Its devices all sit in eight drawn leaves: the op-amp
+(ocast_opamp), the resistor leg with its sequencer (ocast_leg), the reset
+switches (ocast_reset), both integrating capacitors in one common-centroid
+pair (ocast_capacitors), the comparator's input networks (ocast_sense), the
+vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
+(ocast_comparator). The integrator and core subcircuits hold wiring only.
+
 ## 2. Results
 
-The table lists the figures of one whole sign-off run (`signoff run
-signoff/ocast.toml` by `.ci/run` on a clean clone of commit e5f1f3c, 68
-minutes on eight cores). No layout has been drawn yet, so every figure is
-from the schematic with estimated wire loads, and the rows that ask for the
-extracted core are met on the schematic only. Counts are count errors
-against 32(1 + skew/tau), with tau from the replica path pair in the same
-run.
+The table lists the figures of one whole sign-off run (`make test` by
+`.ci/run` on a clean clone of commit CI_COMMIT, CI_MINUTES minutes on eight
+cores). Every bench that holds the core simulates the extraction of its
+eight drawn leaves (op-amp, leg, reset switches, capacitor pair, sense
+networks, divider, start-up timer and comparator) and the schematics of the
+blocks outside the core. Those figures are marked extracted. Counts are
+count errors against 32(1 + skew/tau), with tau from the macro's own paths
+in the same run.
 
-| Row | Limit | Corners | Result (schematic) | Status |
-|---|---|---|---|---|
-| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.21, +0.10, 0.00, -0.12, -0.32 | met |
-| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.21 to -0.32, ss_cold +0.87 to -1.01, ff_hot +0.07 to -0.17 | met, not yet extracted |
-| swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -1366 ps, samples from -1844 to +55 ps | unmet, pending |
-| supply_current | at most 130 uA | tt | 100.4 uA | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.634 uA | met |
-| wake_repeat | within 1 count | all | 0 at every corner | met |
-| wake_ready | at most 8.5 us | all | 7.96 us | met |
-| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.18, ss_cold -0.03, ff_hot -0.64 | met |
-| opamp_pm | at least 50 degrees | all | tt 62.2, ss_cold 71.5, ff_hot 52.2 | met, not yet extracted |
-| model_agreement | within 1 count | tt | no model yet | pending |
-| logic_bench, logic_reset, flow rows | | | not built yet | pending |
+CI_TABLE
 
-Over the same run tau read 973 to 978 ps at tt, 985 to 990 ps at ss_cold and
-942 to 946 ps at ff_hot, and the lowest integrator output was 0.15 V (ss_cold,
-zero skew). The wake bench counts 44, 45 and 45 in both conversions at tt,
-ss_cold and ff_hot.
+## 3. Layout
 
-## 3. Use
+The core is drawn in Magic from the kit's device generators by
+layout/draw.tcl, which `make layout` runs. Each leaf has a short placement
+script in layout/cells/ that orders its devices in rows, and
+layout/lib.tcl reads the leaf's schematic, places the generated devices and
+wires every net on fixed metal3 tracks in the channels between rows, with
+metal4 spines joining the channels. The wiring follows the netlist and the
+rows as placed and makes no search. The two integrating capacitors stand
+side by side in common-centroid order, both legs are drawn alike with their
+eight segments as separate resistors joined in metal, and the two op-amps
+and the comparator inputs are mirrored about the core's axis. The core
+measures CORE_AREA um2. The figure shows it.
+
+![OCAST core layout](doc/ocast_core.png)
+
+Each leaf and the whole core have a configuration of kind analog
+(signoff/ocast_*.toml) that runs DRC, LVS and one row on that cell alone.
+layout/core_netlist.py writes the core's netlist without wire loads for
+the whole-core LVS, and layout/extblock.py adds the resistor block layer
+(111/0) that Magic does not write. No GDS or extraction is committed.
+
+## 4. Sweeps outside CI
+
+`make sweeps` runs the long sweeps and records each in sweeps/results.md
+with the command that made it, failures included: the blocks' shortest
+benches at the specification's crossings (sweeps/crossings.toml), the
+conversions at plus and minus 0.9 ns at every corner and crossing, 20-sample
+conversions at plus and minus 0.8 ns, the path and comparator benches over
+20 seeds, and conversions at plus and minus 0.8 ns at the CI tolerance and
+at one ten times tighter. SWEEP_STATUS
+
+## 5. Use
 
 Two tools are required beyond the kit: ngspice with d_cosim and Icarus
 Verilog, and the project's sign-off command `signoff`. The sign-off verdict
@@ -95,13 +118,15 @@ make test
 environment, and the Debian packages make and python3-venv), builds the
 controller from source and runs `make test`.
 
-## 4. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | controller and its d_cosim wrappers |
 | benches/ | ngspice decks, one a specification row or block |
+| layout/ | drawing scripts of the core, its leaves and the GDS steps |
+| sweeps/ | sweep recorder, crossings and the recorded results |
 | python/ | waveform measurements used by the benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurement code, with their cases |
