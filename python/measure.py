@@ -50,8 +50,16 @@ def read_table(path):
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+    # Near a breakpoint ngspice takes steps far below the 11 digits that
+    # wrdata prints, so a few rows can carry the same time. The last row of
+    # each such run is kept; a time that falls is still an error.
+    steps = numpy.diff(data[:, 0])
+    if numpy.any(steps < 0):
         raise MeasureError(f"{path}: time does not increase")
+    keep = numpy.append(steps > 0, True)
+    data = data[keep]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

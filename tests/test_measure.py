@@ -188,6 +188,21 @@ def test_broken_tables_fail(name, words):
         measure.read_table(waveforms_path(name))
 
 
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    path = tmp_path / "repeated.dat"
+    path.write_text("time v(a)\n0 0\n1e-9 0.5\n1e-9 0.6\n1e-9 0.7\n2e-9 1.0\n")
+    read = measure.read_table(path)
+    assert list(read["time"]) == [0, 1e-9, 2e-9]
+    assert list(read["v(a)"]) == [0, 0.7, 1.0]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "falling.dat"
+    path.write_text("time v(a)\n0 0\n2e-9 0.5\n1e-9 0.6\n")
+    with pytest.raises(measure.MeasureError, match="time does not increase"):
+        measure.read_table(path)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.read_table(tmp_path / "absent.dat")
