@@ -169,7 +169,9 @@ benches on the drawn leaves, the others from the schematic.
      - Tau is read from the counted clocks' own path edges. The gap was
        the path bench's heavier load on the delayed node. The path cells
        in the conversions read tau within 0.5 % of the path bench at tt,
-       ss_cold and ff_hot.
+       ss_cold and ff_hot. At tt the drawn core counted 6 and 58 at minus
+       and plus 0.8 ns both at reltol 1e-3 and at 1e-4, with tau 0.2 %
+       apart (sweeps/results.md).
      - conversion bench; path bench; `make sweep-tolerance` records
        plus and minus 0.8 ns at reltol 1e-3 and 1e-4
    * - R14

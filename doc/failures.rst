@@ -373,3 +373,15 @@ The row first read 59.6 ps on the schematic. With the leg's dump cut from
 quadrupled the delay cells' starving mirror to cut their mismatch was
 dropped, because tau rose to 1356 ps. The op-amp's own offset, about
 2.3 mV sigma, reaches the count through the leg at about 4 ps a millivolt.
+
+2.9 Repeated time in a waveform table
+-------------------------------------
+
+The first CI run on the drawn core lost the wake figures at ff_hot: three
+rows of wake.dat carried the same printed time, 16.450000000 us, because
+ngspice stepped far below the 11 digits that wrdata prints near a
+breakpoint, and the measurement refused a time that does not increase. It
+now keeps the last row of such a run and still refuses a time that falls.
+Read again from the same file, the run gave a first count of 44 against
+45.68 (wake_count -1.68, listed as unmet), a count step of 0 and ready at
+7.96 us.

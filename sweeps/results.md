@@ -34,3 +34,23 @@ Made by `python3 sweeps/record.py crossings`, which runs each command below.
 | opamp_loop ff_hot_slow_passives | pm_deg 80.16; gain_margin_db 15.48; loop_gain_low_db 51.73 | row opamp_pm, met on the schematic: 80.1648 deg (at least 50) at ff_hot_slow_passives | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ff_hot_slow_passives --out build/sweeps/crossings_023 --samples 0` |
 | startup ff_hot_slow_passives | settle_us 0.598; vcm_final_v 0.3761 | row startup_settle, met on the schematic: 0.598 us (at most 1) at ff_hot_slow_passives | ran | `signoff sim sweeps/crossings.toml startup --corner ff_hot_slow_passives --out build/sweeps/crossings_024 --samples 0` |
 
+## seeds
+
+Made by `python3 sweeps/record.py seeds`, which runs each command below.
+
+| Case | Figures | Rows | Status | Command |
+|---|---|---|---|---|
+| path tt 20 samples | tau_ps 961.1 to 989.5 (mean 973.6, sigma 8.31); tau1_ps 946.3 to 995.7 (mean 973.7, sigma 11.6); tau2_ps 955.8 to 991.2 (mean 973.6, sigma 10.5); skew_ps -10.05 to 9.266 (mean -1.743, sigma 5.4) | none | ran | `signoff sim signoff/ocast.toml path --corner tt --out build/sweeps/seeds_000 --samples 20` |
+| comparator tt 20 samples | offset_mv 0.01048 to 1.313 (mean 0.6098, sigma 0.4); delay_ns 15.85 to 16.26 (mean 16, sigma 0.123) | none | ran | `signoff sim signoff/ocast.toml comparator --corner tt --out build/sweeps/seeds_001 --samples 20` |
+
+## tolerance
+
+Made by `python3 sweeps/record.py tolerance`, which runs each command below.
+
+| Case | Figures | Rows | Status | Command |
+|---|---|---|---|---|
+| conversion tt skew=-0.8n | count 6; ideal_count 5.684; count_error 0.3161; tau_ps 972.8; out_min_v 0.2566 | row count_typical, met on the schematic: 0.316084 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row count_corners, met on the schematic: 0.316084 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row supply_current, met on the schematic: 111.412 uA (at most 130) at tt skew=-0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_000 --at skew=-0.8n --samples 0` |
+| conversion_tight tt skew=-0.8n | count 6; ideal_count 5.737; count_error 0.2633; tau_ps 974.7; out_min_v 0.2571 | none | ran | `signoff sim build/sweeps/tolerance.toml conversion_tight --corner tt --out build/sweeps/tolerance_001 --at skew=-0.8n --samples 0` |
+| conversion tt skew=0.8n | count 58; ideal_count 58.42; count_error -0.4168; tau_ps 969.1; out_min_v 0.2575 | row count_typical, met on the schematic: -0.416785 count (at least -1.5, at most 1.5) at tt skew=0.8n; row count_corners, met on the schematic: -0.416785 count (at least -1.5, at most 1.5) at tt skew=0.8n; row supply_current, met on the schematic: 111.383 uA (at most 130) at tt skew=0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_002 --at skew=0.8n --samples 0` |
+| conversion_tight tt skew=0.8n | count 58; ideal_count 58.36; count_error -0.3602; tau_ps 971.2; out_min_v 0.2585 | none | ran | `signoff sim build/sweeps/tolerance.toml conversion_tight --corner tt --out build/sweeps/tolerance_003 --at skew=0.8n --samples 0` |
+
