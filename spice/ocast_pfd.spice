@@ -84,9 +84,10 @@ XM54  both     q_b      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XM55  both     q_a      stack6   avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM56  stack6   q_b      avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
-* Two small inverters stretch the overlap to about 300 ps at tt. The legs
-* then never see a pulse so short that its charge falls off the straight
-* line, which in a whole conversion showed as a 5 % gain error.
+* Two small inverters stretch the overlap to 353 ps at tt and 238 ps at
+* ff_hot (overlap bench, drawn legs as load). The legs then never see a
+* pulse so short that its charge falls off the straight line, which in a
+* whole conversion showed as a 5 % gain error.
 XM77  both_n   both     avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ overlap stretch
 XM78  both_n   both     avss     avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XC1   both_n   avss     cap_cmim w=2.6u l=2.6u                             $ 10 fF
