@@ -5,8 +5,8 @@ OCAST offset bench: zero-skew offset from the net integrator charge
 
 .include blocks.spice
 
-.param skew  = 0
 .param first = 10n
+.param known = 0.2n
 
 * ----------------------------------------------------------------------------
 * Supplies, clocks and reference
@@ -15,8 +15,11 @@ OCAST offset bench: zero-skew offset from the net integrator charge
 Vavdd  avdd  0 PWL(0 0 {ramp} {vdd})
 Vbench bench 0 PWL(0 0 {ramp} {vdd})
 
-Vclk1  clk1_src 0 PULSE(0 {vdd} {first}      100p 100p 49.9n 100n)
-Vclk2  clk2_src 0 PULSE(0 {vdd} {first+skew} 100p 100p 49.9n 100n)
+* clk2 is two sources in series. The first gives 36 edges in step with clk1,
+* up to 3510 ns, and the second goes on from 3610 ns, late by the known skew.
+Vclk1  clk1_src  0         PULSE(0 {vdd} {first}             100p 100p 49.9n 100n)
+Vclk2  clk2_src  clk2_late PULSE(0 {vdd} {first}             100p 100p 49.9n 100n 36)
+Vlate  clk2_late 0         PULSE(0 {vdd} {first+3600n+known} 100p 100p 49.9n 100n)
 Xdrv1  bench clk1_src clk1 bench_driver
 Xdrv2  bench clk2_src clk2 bench_driver
 
@@ -98,45 +101,39 @@ XW19 decision 0 cparasitic c=8f
 .options method=trap reltol=1e-4 rshunt=1e12
 
 * Each integrator's charge is read as the voltage across its capacitor, 45 ns
-* after the first and the seventeenth pulse and just before the strobe, so
-* both reads follow a pulse and a comparator kick alike. Within a clock the
-* kick moves the outputs by 30 mV and the virtual grounds by 25 mV, which
-* settle only late in the clock, so neither an output alone nor a read at the
-* first pulse, 50 ns after the reset ends, gives the charge. The read times
-* follow from first and release.
+* after the first, the seventeenth and the thirty-third pulse and just before
+* the strobe, so every read follows a pulse and a comparator kick alike.
+* Within a clock the kick moves the outputs by 30 mV and the virtual grounds
+* by 25 mV, which settle only late in the clock, so neither an output alone
+* nor a read at the first pulse, 50 ns after the reset ends, gives the charge.
+* The read times follow from first and release.
+
+* The sixteen clocks at zero skew come first and the sixteen at the known
+* skew follow in the same run. Both outputs fall about 2 mV less in the
+* first window, which still holds their rise out of reset, so each side's
+* response carries that common step and the net charge does not.
 .control
-tran 1n 3.556u 0 1n
+tran 1n 5.156u 0 1n
 let across_a = v(xcore.inma) - v(xcore.outa)
 let across_b = v(xcore.inmb) - v(xcore.outb)
 meas tran a_start find across_a at=1955n
 meas tran b_start find across_b at=1955n
-meas tran a_stop  find across_a at=3555n
-meas tran b_stop  find across_b at=3555n
-let charge_a_zero = a_stop - a_start
-let charge_b_zero = b_stop - b_start
-set charge_a_zero = $&charge_a_zero
-set charge_b_zero = $&charge_b_zero
+meas tran a_turn  find across_a at=3555n
+meas tran b_turn  find across_b at=3555n
+meas tran a_stop  find across_a at=5155n
+meas tran b_stop  find across_b at=5155n
+let charge_a_zero  = a_turn - a_start
+let charge_b_zero  = b_turn - b_start
+let charge_a_known = a_stop - a_turn
+let charge_b_known = b_stop - b_turn
 
-alterparam skew = 0.2n
-reset
-tran 1n 3.556u 0 1n
-let across_a = v(xcore.inma) - v(xcore.outa)
-let across_b = v(xcore.inmb) - v(xcore.outb)
-meas tran a_start_known find across_a at=1955n
-meas tran b_start_known find across_b at=1955n
-meas tran a_stop_known  find across_a at=3555n
-meas tran b_stop_known  find across_b at=3555n
-let charge_a_known = a_stop_known - a_start_known
-let charge_b_known = b_stop_known - b_start_known
-
-* The first run's charges are carried over as variables, because its vectors
-* stay with the first plot. Each side's response to the known skew is
-* printed, so that a side that has lost it shows at once.
-let net_zero  = $charge_a_zero - $charge_b_zero
+* Each side's response to the known skew, 200 ps, is printed, so that a
+* side that has lost it shows at once.
+let net_zero  = charge_a_zero - charge_b_zero
 let net_known = charge_a_known - charge_b_known
 let offset_ps = -net_zero / (net_known - net_zero) * 200
-let response_a_mv = (charge_a_known - $charge_a_zero) * 1e3
-let response_b_mv = (charge_b_known - $charge_b_zero) * 1e3
+let response_a_mv = (charge_a_known - charge_a_zero) * 1e3
+let response_b_mv = (charge_b_known - charge_b_zero) * 1e3
 print offset_ps
 print response_a_mv
 print response_b_mv

@@ -1,4 +1,4 @@
-OCAST path bench: tau1, tau2, tau and direct skew of the two clock paths
+OCAST path bench: tau1, tau2, tau, direct skew and duty gap of the two clock paths
 * ============================================================================
 * path.sp                 Delay difference of each path between mux states
 * ============================================================================
@@ -42,9 +42,12 @@ XMB     iopb     iopb     avdd     avdd   sg13_lv_pmos w=2u l=2u ng=1
 * Clock drivers: the conversion benches' own, with their pin wire
 * ----------------------------------------------------------------------------
 
-* Rising edges at 10 ns + k x 100 ns, both clocks at zero skew.
-Vclk1   src1     0        pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
-Vclk2   src2     0        pulse(0 {vdd} 10n 100p 100p 49.9n 100n)
+* Rising edges at 10 ns + k x 100 ns, both clocks at zero skew. The second
+* run sets the pins' duty extremes, clk1 at 40 % and clk2 at 60 %.
+.param high1 = 49.9n
+.param high2 = 49.9n
+Vclk1   src1     0        pulse(0 {vdd} 10n 100p 100p {high1} 100n)
+Vclk2   src2     0        pulse(0 {vdd} 10n 100p 100p {high2} 100n)
 Xdrv1   drive    src1     clk1     bench_driver
 Xdrv2   drive    src2     clk2     bench_driver
 
@@ -86,52 +89,84 @@ XW6     dn       0        cparasitic c=3f
 * Measurement
 * ----------------------------------------------------------------------------
 
-* Clocks 2 to 9 are measured (four a state) after two clocks of settling.
+* Clocks 12 to 19 are measured (four a state) after twelve clocks of
+* settling, since the delay cells' bias takes about half a microsecond to
+* settle and the macro gives it sixteen clocks of reset. The second run
+* repeats the measurement with unequal clock duty.
 .control
 save clk1 clk2 out1 out2 avdd
-tran 0.1n 1000n 0 0.1n
-meas tran supply find v(avdd) at=1n > /dev/null
-let half = supply/2
-let direct1 = 0
-let direct2 = 0
-let delayed1 = 0
-let delayed2 = 0
-let found = 0
-let k = 3
-while k <= 10
-  meas tran d1 trig v(clk1) val=$&half rise=$&k targ v(out1) val=$&half rise=$&k > /dev/null
-  meas tran d2 trig v(clk2) val=$&half rise=$&k targ v(out2) val=$&half rise=$&k > /dev/null
-  if k % 2 = 1
-    let delayed1 = delayed1 + d1/4
-    let direct2 = direct2 + d2/4
-  else
-    let direct1 = direct1 + d1/4
-    let delayed2 = delayed2 + d2/4
+* The run number is a variable, since each run's vectors belong to its own
+* plot.
+set run = 1
+while $run <= 2
+  if $run = 2
+    alterparam high1 = 39.9n
+    alterparam high2 = 59.9n
+    reset
   end
-  if d1 > 0 & d2 > 0
-    let found = found + 1
+  tran 0.1n 2100n 0 0.1n
+  meas tran supply find v(avdd) at=1n > /dev/null
+  let half = supply/2
+  let direct1 = 0
+  let direct2 = 0
+  let delayed1 = 0
+  let delayed2 = 0
+  let found = 0
+  let k = 13
+  while k <= 20
+    meas tran d1 trig v(clk1) val=$&half rise=$&k targ v(out1) val=$&half rise=$&k > /dev/null
+    meas tran d2 trig v(clk2) val=$&half rise=$&k targ v(out2) val=$&half rise=$&k > /dev/null
+    if k % 2 = 1
+      let delayed1 = delayed1 + d1/4
+      let direct2 = direct2 + d2/4
+    else
+      let direct1 = direct1 + d1/4
+      let delayed2 = delayed2 + d2/4
+    end
+    if d1 > 0 & d2 > 0
+      let found = found + 1
+    end
+    let d1 = 0
+    let d2 = 0
+    let k = k + 1
   end
-  let d1 = 0
-  let d2 = 0
-  let k = k + 1
-end
 
 * A failed measure keeps its old value, so each is cleared after use and
 * counted. With any missing, no figure is printed and the bench fails.
-if found < 8
-  echo "path: $&found of 8 clocks measured"
-  quit 1
+  if found < 8
+    echo "path: $&found of 8 clocks measured in run $run"
+    quit 1
+  end
+
+* The first run's figures are carried over as variables, because its
+* vectors stay with the first plot.
+  if $run = 1
+    let tau1_ps = (delayed1 - direct1)*1e12
+    let tau2_ps = (delayed2 - direct2)*1e12
+    let skew_ps = (direct2 - direct1)*1e12
+    set even_tau1 = $&tau1_ps
+    set even_tau2 = $&tau2_ps
+    set even_skew = $&skew_ps
+  else
+    let duty_tau1 = (delayed1 - direct1)*1e12
+    let duty_tau2 = (delayed2 - direct2)*1e12
+  end
+  let next = $run + 1
+  set run = $&next
 end
-let tau1_ps = (delayed1 - direct1)*1e12
-let tau2_ps = (delayed2 - direct2)*1e12
+
+let tau1_ps = $even_tau1
+let tau2_ps = $even_tau2
+let skew_ps = $even_skew
 let tau_ps = (tau1_ps + tau2_ps)/2
 let tau_gap_ps = tau1_ps - tau2_ps
-let skew_ps = (direct2 - direct1)*1e12
+let duty_gap_ps = duty_tau1 - duty_tau2
 print tau1_ps
 print tau2_ps
 print tau_ps
 print tau_gap_ps
 print skew_ps
+print duty_gap_ps
 .endc
 
 .end

@@ -1,6 +1,6 @@
-OCAST startup bench: vcm and integrator outputs after power-down release
+OCAST startup bench: vcm, integrator outputs and delay biases after power-down release
 * ============================================================================
-* startup.sp              Settling of vcm and both outputs in reset
+* startup.sp              Settling of vcm, outputs and delay biases in reset
 * ============================================================================
 
 .include blocks.spice
@@ -53,6 +53,7 @@ XWd    dout 0 cparasitic c=10f
 * ----------------------------------------------------------------------------
 
 .save v(xdut.xcore.vcm) v(xdut.xcore.outa) v(xdut.xcore.outb) v(avdd)
+.save v(xdut.xpath1.xdelay.nbias) v(xdut.xpath2.xdelay.nbias)
 
 .control
 tran 1n 4.06u 0 1n
@@ -60,8 +61,10 @@ tran 1n 4.06u 0 1n
 * Each node is read once a clock, 2 ns before the falling edge of clk1 on
 * which the controller could end the reset, and its final value is the last
 * read. A node that ends away from its level (vcm off 2/7 of the supply by
-* more than 10 %, an output more than 50 mV from vcm) never settled, and
-* counts as the whole window, so a dead op-amp or divider cannot pass.
+* more than 10 %, an output more than 50 mV from vcm, a delay-cell bias
+* outside 0.4 to 0.8 of the supply) never settled, and counts as the whole
+* window, so a dead op-amp, divider or bias cannot pass. The delay-cell
+* biases hold 3 pF each and set tau, so they must settle with the rest.
 let release = 1060n
 let last = 30
 let reads = vector(last)
@@ -76,18 +79,31 @@ let worst = 0
 let window = times[last - 1] + 100n - release
 let supply = v(avdd)[length(v(avdd)) - 1]
 let index = 0
-foreach node vcm outa outb
+foreach node vcm outa outb bias1 bias2
   if index = 0
     let level = 2 / 7 * supply
     let allowed = 0.1 * level
-  else
+    set probe = xcore.vcm
+  end
+  if index = 1 | index = 2
     let level = vcm_final
     let allowed = 50m
+    set probe = xcore.$node
+  end
+  if index > 2
+    let level = 0.6 * supply
+    let allowed = 0.2 * supply
+  end
+  if index = 3
+    set probe = xpath1.xdelay.nbias
+  end
+  if index = 4
+    set probe = xpath2.xdelay.nbias
   end
   let k = 0
   while k < last
     let when = times[k]
-    meas tran sample find v(xdut.xcore.$node) at=$&when > /dev/null
+    meas tran sample find v(xdut.$probe) at=$&when > /dev/null
     let reads[k] = sample
     let k = k + 1
   end

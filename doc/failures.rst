@@ -249,6 +249,44 @@ an inverter of the same size. The conversions on the drawn core then erred
 by +0.32, -0.16 and -0.42 at tt, +0.92 and -1.07 at ss_cold and +0.21 and
 -1.31 at ff_hot (one run each, conversion bench).
 
+1.18 Delay that follows the clock duty
+--------------------------------------
+
+The wake bench runs clk1 at 40 % and clk2 at 60 % duty, and its first count
+on the drawn core read 44 at ff_hot against 45.68 (wake_count -1.68). A
+conversion at +0.4 ns with equal duty read 45 at the same corner. With the
+unequal duty the macro's own paths read tau1 965 ps and tau2 905 ps, against
+944 ps and 934 ps with equal duty, and the path bench at 40 and 60 % duty
+reads a gap of 47.5 ps at tt, 34 ps at ss_cold and 54 ps at ff_hot, against
+under 1 ps at equal duty. The gap alone moves the count by 16 times gap over
+tau, about -1.0 at ff_hot. Each edge at the delay cell's input kicks nbias
+by about 0.1 V through the starving device's channel and its dummy, and the
+mirror diode restores it over about a hundred nanoseconds, so the bias at a
+rising edge follows the length of the low phase before it. The foot node
+also rises slowly through the low phase. Isolating the comparator from the
+integrator outputs with ideal buffers changed neither count.
+
+Three changes were tried on the schematic of the paths and none is in the
+circuit. A 3 pF bias capacitor with the starving device narrowed to 5.4 um
+cut the gap to 8 ps with tau at 976, 984 and 954 ps, but the bias then
+settled 1.9 to 2.0 us after power-down release, past the 1.6 us reset. An
+input gate that opens for 15 ns at each rising edge, from a 100 kOhm and
+0.22 pF timer, cut the gap to -0.9 to -2.4 ps with the bias settled within
+0.5 us. But the strobe, which follows the delayed pulses, then came at their
+end instead of at the falling clock edges, a conversion at +0.8 ns at ff_hot
+read -1.81, the supply at ff_hot rose from 126 to 139 uA, and five of ten
+offset samples with the trapezoidal rule, two of eight with gear, stopped
+with a time step too small 12 to 14 ns after a rising edge. A sweep of the
+bias capacitor alone gave gaps of 22, 9 and 5 ps at 1, 3 and 5 pF at tt,
+with tau falling to 920 ps at tt and 895 ps at ff_hot at 1 pF, under the 0.9
+ns that the plus and minus 0.9 ns range needs.
+
+A cell with the switch above the starving device, whose source then stays on
+avss, showed no kick and no gap, but its tau fell to 163 ps at tt and moved
+by -21 and +33 % at ff_hot and ss_cold, since the present cell's tau rests
+on the kick itself. The row stays unmet until the delay cell is designed
+anew around a bias that its edges do not move.
+
 2. Benches
 ==========
 
@@ -385,3 +423,17 @@ now keeps the last row of such a run and still refuses a time that falls.
 Read again from the same file, the run gave a first count of 44 against
 45.68 (wake_count -1.68, listed as unmet), a count step of 0 and ready at
 7.96 us.
+
+2.10 Offset bench in one run
+----------------------------
+
+The offset bench ran the zero skew and the known skew as two transients,
+each with its own power-up and 16 clocks of reset, 7.1 us in all, and its
+20 samples took about a quarter of the cores in a CI run. The known skew
+now follows the zero skew in the same transient, from 3610 ns on,
+5.2 us in all. On mismatch sample 1 at tt (extracted core) the two-run
+bench read -23.91 ps and the one-run bench -23.83 ps at reltol 1e-4 and
+-24.03 ps at 1e-5. Both outputs still rise out of reset in the first
+window, so each side's printed response carries a common step of about
+1.9 mV (A +6.08 and B -1.96 mV against +4.17 and -3.85 mV), which the net
+charge does not.
