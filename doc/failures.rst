@@ -437,3 +437,19 @@ bench read -23.91 ps and the one-run bench -23.83 ps at reltol 1e-4 and
 window, so each side's printed response carries a common step of about
 1.9 mV (A +6.08 and B -1.96 mV against +4.17 and -3.85 mV), which the net
 charge does not.
+
+2.11 Conversion settings tried for speed
+----------------------------------------
+
+A 3 us cut of the conversion deck at tt on the extracted core (gear, reltol
+1e-3, trtol 0.5, 1 ns cap) took 173 s for 17,483 time points, of which
+4,383 were rejected, and 56,740 iterations, with four fifths of the time in
+device evaluation. Beside it, sharing the cores with up to four other
+runs, vntol 1e-5 with abstol 1e-10 took 176 s, a 2 ns cap 175 s, and trtol
+1 took 155 s for 14,146 time points. A whole conversion at +0.8 ns at
+trtol 1 counted 58 as before, but its paths read tau 966.7 ps against
+969.1 ps at trtol 0.5 and 972 ps from the path bench, 0.55 % under, which
+R13 does not allow. None of the three was taken. The drawn comparator
+extracts as 104 single-finger devices against 39 in its schematic, and the
+whole core as about 120 devices more than its schematics, which adds to
+every evaluation.

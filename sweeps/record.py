@@ -27,7 +27,7 @@ CROSSED   = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ss_cold_fast_passives"
 
 # Each block's shortest bench and the figures that tell whether it works
 BLOCKS = {
-    "path":       ["tau_ps", "tau1_ps", "tau2_ps", "skew_ps"],
+    "path":       ["tau_ps", "tau1_ps", "tau2_ps", "skew_ps", "duty_gap_ps"],
     "leg":        ["slope_ua", "intercept_fc", "worst_residual_fc"],
     "comparator": ["offset_mv", "delay_ns"],
     "opamp_loop": ["pm_deg", "gain_margin_db", "loop_gain_low_db"],

@@ -51,7 +51,7 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 ## 2. Results
 
 The table lists the figures of one whole sign-off run (`make test` by
-`.ci/run` on a clean clone of commit d90defb, 73 minutes on eight
+`.ci/run` on a clean clone of commit 4f1b85b, 78 minutes on eight
 cores). Every bench that holds the core simulates the extraction of its
 eight drawn leaves (op-amp, leg, reset switches, capacitor pair, sense
 networks, divider, start-up timer and comparator) and the schematics of the
@@ -64,14 +64,14 @@ in the same run.
 | count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.32, +0.14, 0.00, -0.16, -0.42 | met |
 | count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.32 to -0.42, ss_cold +0.92 to -1.07, ff_hot +0.21 to -1.31 | met |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -47.0 ps, samples from -29.8 to +19.1 ps, sigma 14.9 ps | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -46.8 ps, samples from -29.3 to +19.2 ps, sigma 14.9 ps | met |
 | supply_current | at most 130 uA | tt | 111.5 uA | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.786 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
 | wake_ready | at most 8.5 us | all | 7.96 us | met |
-| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.21, ss_cold -1.03, ff_hot -1.68 | unmet at ff_hot, pending |
+| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.21, ss_cold -1.03, ff_hot -1.68 | unmet at ff_hot, pending (tau follows the clock duty) |
 | opamp_pm | at least 50 degrees | all | tt 76.6, ss_cold 87.2, ff_hot 65.3 | met |
-| startup_settle (own row) | at most 1.0 us | all | tt 0.60, ss_cold 0.70, ff_hot 0.60 | met |
+| startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.60 | met |
 | leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.50 fC | met |
 | leg_pulse_min (own row) | at least 200 ps | all | tt 353, ss_cold 591, ff_hot 238 | met |
 | model_agreement | within 1 count | tt | no model yet | pending |
@@ -82,6 +82,14 @@ startup_settle at 3.10 us. Over the same run tau read 969 to 974 ps at tt,
 982 to 988 ps at ss_cold and 938 to 942 ps at ff_hot, the lowest integrator
 output was 0.166 V (ss_cold, zero skew), and the counts at plus and minus
 0.8 ns were 6 and 58 at tt, 7 and 57 at ss_cold and 5 and 58 at ff_hot.
+
+The wake_count row misses at ff_hot because the delay cells' tau follows
+the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
+gap between tau1 and tau2 of 47.5 ps at tt, 34 ps at ss_cold and 54 ps at
+ff_hot (schematic of the paths, outside CI), against under 1 ps at equal
+duty, and the wake bench's paths read 965 and 905 ps at ff_hot. Three
+attempts at a fix are recorded in doc/failures.rst (1.18), and the row
+stays in signoff/pending until the delay cell is designed anew.
 
 The drawn cells are checked one configuration each in the same run. Every
 one ended SIGNOFF PASS with DRC and LVS clean, with the figures below.
@@ -136,9 +144,11 @@ conversions at plus and minus 0.8 ns, the path and comparator benches over
 at one ten times tighter. The crossings, seeds and tolerance sweeps were run
 for the figures here. The conversions at plus and minus 0.9 ns and the
 20-sample conversions were not run, and stand in signoff/pending. At the
-crossings every block worked, and opamp_pm and startup_settle were met at
-each. Tau reached 1217 ps at ss, 85 C and 1.08 V, and the comparator bench's decision delay reached 20.3 to
-23.2 ns at three crossings, which is listed in signoff/pending. Over 20
+crossings every block worked, and opamp_pm and startup_settle, with the
+delay biases, were met at each. Tau reached 1217 ps at ss, 85 C and 1.08 V,
+and the path bench's gap between tau1 and tau2 at 40 and 60 % duty read 33
+to 58 ps. The comparator bench's decision delay reached 20.3 to 23.2 ns at
+three crossings, which is listed in signoff/pending. Over 20
 seeds at tt the path bench read tau from 961 to 990 ps (sigma 8.3 ps) with
 a direct skew sigma of 5.4 ps, and the comparator an offset of 0.61 mV mean
 and 0.40 mV sigma. At tt the conversions at minus and plus 0.8 ns counted 6
