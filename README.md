@@ -141,18 +141,21 @@ benches at the specification's crossings (sweeps/crossings.toml), the
 conversions at plus and minus 0.9 ns at every corner and crossing, 20-sample
 conversions at plus and minus 0.8 ns, the path and comparator benches over
 20 seeds, and conversions at plus and minus 0.8 ns at the CI tolerance and
-at one ten times tighter. The crossings, seeds and tolerance sweeps were run
-for the figures here. The conversions at plus and minus 0.9 ns and the
-20-sample conversions were not run, and stand in signoff/pending. At the
-crossings every block worked, and opamp_pm and startup_settle, with the
-delay biases, were met at each. Tau reached 1217 ps at ss, 85 C and 1.08 V,
-and the path bench's gap between tau1 and tau2 at 40 and 60 % duty read 33
-to 58 ps. The comparator bench's decision delay reached 20.3 to 23.2 ns at
-three crossings, which is listed in signoff/pending. Over 20
-seeds at tt the path bench read tau from 961 to 990 ps (sigma 8.3 ps) with
-a direct skew sigma of 5.4 ps, and the comparator an offset of 0.61 mV mean
-and 0.40 mV sigma. At tt the conversions at minus and plus 0.8 ns counted 6
-and 58 both at the CI tolerance and at reltol 1e-4.
+at one ten times tighter. The crossings, corners, seeds and tolerance sweeps
+were run for the figures here, on the extracted core where a bench holds it.
+The 20-sample conversions were not run, and stand in signoff/pending. The
+conversions at plus and minus 0.9 ns (commit f357c48) erred by at most 1.34
+count at the three corners (ss_cold, +0.9 ns) and 1.10 count at the five
+crossings (ff_hot_slow_passives, +0.9 ns). At the crossings every block
+worked, and opamp_pm and startup_settle, with the delay biases, were met at
+each. Tau reached 1217 ps at ss, 85 C and 1.08 V, and the path bench's gap
+between tau1 and tau2 at 40 and 60 % duty read 33 to 58 ps. The comparator
+bench's decision delay reached 20.3 to 23.2 ns at three crossings, which is
+listed in signoff/pending. Over 20 seeds at tt, before it read tau after
+twelve clocks, the path bench read tau from 961 to 990 ps (sigma 8.3 ps)
+with a direct skew sigma of 5.4 ps, and the comparator an offset of 0.61 mV
+mean and 0.40 mV sigma. At tt the conversions at minus and plus 0.8 ns
+counted 6 and 58 both at the CI tolerance and at reltol 1e-4.
 
 ## 5. Use
 
