@@ -64,7 +64,7 @@ tran 1n 4.06u 0 1n
 * more than 10 %, an output more than 50 mV from vcm, a delay-cell bias
 * outside 0.4 to 0.8 of the supply) never settled, and counts as the whole
 * window, so a dead op-amp, divider or bias cannot pass. The delay-cell
-* biases hold 3 pF each and set tau, so they must settle with the rest.
+* biases set tau, so they must settle with the rest.
 let release = 1060n
 let last = 30
 let reads = vector(last)
