@@ -89,10 +89,8 @@ XW6     dn       0        cparasitic c=3f
 * Measurement
 * ----------------------------------------------------------------------------
 
-* Clocks 12 to 19 are measured (four a state) after twelve clocks, as the
-* macro counts only after sixteen clocks of reset. At tt clocks 2 to 9 read
-* the same tau within 0.2 ps. The second run repeats the measurement with
-* unequal clock duty.
+* Clocks 2 to 9 are measured (four a state) after two clocks of settling.
+* The second run repeats the measurement with unequal clock duty.
 .control
 save clk1 clk2 out1 out2 avdd
 * The run number is a variable, since each run's vectors belong to its own
@@ -104,7 +102,7 @@ while $run <= 2
     alterparam high2 = 59.9n
     reset
   end
-  tran 0.1n 2100n 0 0.1n
+  tran 0.1n 1000n 0 0.1n
   meas tran supply find v(avdd) at=1n > /dev/null
   let half = supply/2
   let direct1 = 0
@@ -112,8 +110,8 @@ while $run <= 2
   let delayed1 = 0
   let delayed2 = 0
   let found = 0
-  let k = 13
-  while k <= 20
+  let k = 3
+  while k <= 10
     meas tran d1 trig v(clk1) val=$&half rise=$&k targ v(out1) val=$&half rise=$&k > /dev/null
     meas tran d2 trig v(clk2) val=$&half rise=$&k targ v(out2) val=$&half rise=$&k > /dev/null
     if k % 2 = 1

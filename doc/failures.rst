@@ -257,7 +257,7 @@ on the drawn core read 44 at ff_hot against 45.68 (wake_count -1.68). A
 conversion at +0.4 ns with equal duty read 45 at the same corner. With the
 unequal duty the macro's own paths read tau1 965 ps and tau2 905 ps, against
 944 ps and 934 ps with equal duty, and the path bench at 40 and 60 % duty
-reads a gap of 47.5 ps at tt, 34 ps at ss_cold and 54 ps at ff_hot, against
+reads a gap of 47.8 ps at tt, 34 ps at ss_cold and 54 ps at ff_hot, against
 under 1 ps at equal duty. The gap alone moves the count by 16 times gap over
 tau, about -1.0 at ff_hot. Each edge at the delay cell's input kicks nbias
 by about 0.1 V through the starving device's channel and its dummy, and the

@@ -31,27 +31,27 @@ Made by `python3 sweeps/record.py crossings`, which runs each command below.
 
 | Case | Figures | Rows | Status | Command |
 |---|---|---|---|---|
-| path ss_cold_high | tau_ps 942.5; tau1_ps 942.4; tau2_ps 942.5; skew_ps -0.2786; duty_gap_ps 39.76 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_cold_high --out build/sweeps/crossings_000 --samples 0` |
+| path ss_cold_high | tau_ps 942.2; tau1_ps 942.3; tau2_ps 942.2; skew_ps -0.2793; duty_gap_ps 39.64 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_cold_high --out build/sweeps/crossings_000 --samples 0` |
 | leg ss_cold_high | slope_ua 10.33; intercept_fc -0.3797; worst_residual_fc 0.1442 | none | ran | `signoff sim sweeps/crossings.toml leg --corner ss_cold_high --out build/sweeps/crossings_001 --samples 0` |
 | comparator ss_cold_high | offset_mv 0.4385; delay_ns 12.94 | none | ran | `signoff sim sweeps/crossings.toml comparator --corner ss_cold_high --out build/sweeps/crossings_002 --samples 0` |
 | opamp_loop ss_cold_high | pm_deg 91.14; gain_margin_db 11.65; loop_gain_low_db 52.18 | row opamp_pm, met on the schematic: 91.1441 deg (at least 50) at ss_cold_high | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ss_cold_high --out build/sweeps/crossings_003 --samples 0` |
 | startup ss_cold_high | settle_us 0.698; vcm_final_v 0.3758 | row startup_settle, met on the schematic: 0.698 us (at most 1) at ss_cold_high | ran | `signoff sim sweeps/crossings.toml startup --corner ss_cold_high --out build/sweeps/crossings_004 --samples 0` |
-| path ff_hot_low | tau_ps 994; tau1_ps 993.7; tau2_ps 994.4; skew_ps -0.2691; duty_gap_ps 39.93 | none | ran | `signoff sim sweeps/crossings.toml path --corner ff_hot_low --out build/sweeps/crossings_005 --samples 0` |
+| path ff_hot_low | tau_ps 994.1; tau1_ps 993.8; tau2_ps 994.4; skew_ps -0.3209; duty_gap_ps 39.81 | none | ran | `signoff sim sweeps/crossings.toml path --corner ff_hot_low --out build/sweeps/crossings_005 --samples 0` |
 | leg ff_hot_low | slope_ua 9.965; intercept_fc -0.1272; worst_residual_fc 0.1033 | none | ran | `signoff sim sweeps/crossings.toml leg --corner ff_hot_low --out build/sweeps/crossings_006 --samples 0` |
 | comparator ff_hot_low | offset_mv 0.5305; delay_ns 20.28 | none | ran | `signoff sim sweeps/crossings.toml comparator --corner ff_hot_low --out build/sweeps/crossings_007 --samples 0` |
 | opamp_loop ff_hot_low | pm_deg 62.69; gain_margin_db 18.21; loop_gain_low_db 50.08 | row opamp_pm, met on the schematic: 62.6947 deg (at least 50) at ff_hot_low | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ff_hot_low --out build/sweeps/crossings_008 --samples 0` |
 | startup ff_hot_low | settle_us 0.598; vcm_final_v 0.3072 | row startup_settle, met on the schematic: 0.598 us (at most 1) at ff_hot_low | ran | `signoff sim sweeps/crossings.toml startup --corner ff_hot_low --out build/sweeps/crossings_009 --samples 0` |
-| path ss_hot_low | tau_ps 1217; tau1_ps 1217; tau2_ps 1217; skew_ps -0.3611; duty_gap_ps 36.22 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_hot_low --out build/sweeps/crossings_010 --samples 0` |
+| path ss_hot_low | tau_ps 1217; tau1_ps 1217; tau2_ps 1217; skew_ps -0.585; duty_gap_ps 36.2 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_hot_low --out build/sweeps/crossings_010 --samples 0` |
 | leg ss_hot_low | slope_ua 8.331; intercept_fc -0.2902; worst_residual_fc 0.3538 | none | ran | `signoff sim sweeps/crossings.toml leg --corner ss_hot_low --out build/sweeps/crossings_011 --samples 0` |
 | comparator ss_hot_low | offset_mv 0.4625; delay_ns 23.17 | none | ran | `signoff sim sweeps/crossings.toml comparator --corner ss_hot_low --out build/sweeps/crossings_012 --samples 0` |
 | opamp_loop ss_hot_low | pm_deg 73.14; gain_margin_db 16.59; loop_gain_low_db 51.52 | row opamp_pm, met on the schematic: 73.1354 deg (at least 50) at ss_hot_low | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ss_hot_low --out build/sweeps/crossings_013 --samples 0` |
 | startup ss_hot_low | settle_us 0.698; vcm_final_v 0.3069 | row startup_settle, met on the schematic: 0.698 us (at most 1) at ss_hot_low | ran | `signoff sim sweeps/crossings.toml startup --corner ss_hot_low --out build/sweeps/crossings_014 --samples 0` |
-| path ss_cold_fast_passives | tau_ps 943; tau1_ps 943.2; tau2_ps 942.8; skew_ps -0.4631; duty_gap_ps 33.46 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_cold_fast_passives --out build/sweeps/crossings_015 --samples 0` |
+| path ss_cold_fast_passives | tau_ps 943.1; tau1_ps 943.2; tau2_ps 943.1; skew_ps -0.4199; duty_gap_ps 33.55 | none | ran | `signoff sim sweeps/crossings.toml path --corner ss_cold_fast_passives --out build/sweeps/crossings_015 --samples 0` |
 | leg ss_cold_fast_passives | slope_ua 10.31; intercept_fc 0.2592; worst_residual_fc 0.3774 | none | ran | `signoff sim sweeps/crossings.toml leg --corner ss_cold_fast_passives --out build/sweeps/crossings_016 --samples 0` |
 | comparator ss_cold_fast_passives | offset_mv 0.2705; delay_ns 19.1 | none | ran | `signoff sim sweeps/crossings.toml comparator --corner ss_cold_fast_passives --out build/sweeps/crossings_017 --samples 0` |
 | opamp_loop ss_cold_fast_passives | pm_deg 71.17; gain_margin_db 14.65; loop_gain_low_db 50.46 | row opamp_pm, met on the schematic: 71.1661 deg (at least 50) at ss_cold_fast_passives | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ss_cold_fast_passives --out build/sweeps/crossings_018 --samples 0` |
 | startup ss_cold_fast_passives | settle_us 0.798; vcm_final_v 0.3068 | row startup_settle, met on the schematic: 0.798 us (at most 1) at ss_cold_fast_passives | ran | `signoff sim sweeps/crossings.toml startup --corner ss_cold_fast_passives --out build/sweeps/crossings_019 --samples 0` |
-| path ff_hot_slow_passives | tau_ps 993.5; tau1_ps 992.8; tau2_ps 994.2; skew_ps -0.3226; duty_gap_ps 57.88 | none | ran | `signoff sim sweeps/crossings.toml path --corner ff_hot_slow_passives --out build/sweeps/crossings_020 --samples 0` |
+| path ff_hot_slow_passives | tau_ps 993.6; tau1_ps 992.9; tau2_ps 994.2; skew_ps -0.2388; duty_gap_ps 57.9 | none | ran | `signoff sim sweeps/crossings.toml path --corner ff_hot_slow_passives --out build/sweeps/crossings_020 --samples 0` |
 | leg ff_hot_slow_passives | slope_ua 10.08; intercept_fc -0.4275; worst_residual_fc 0.06815 | none | ran | `signoff sim sweeps/crossings.toml leg --corner ff_hot_slow_passives --out build/sweeps/crossings_021 --samples 0` |
 | comparator ff_hot_slow_passives | offset_mv 0.7345; delay_ns 20.88 | none | ran | `signoff sim sweeps/crossings.toml comparator --corner ff_hot_slow_passives --out build/sweeps/crossings_022 --samples 0` |
 | opamp_loop ff_hot_slow_passives | pm_deg 80.16; gain_margin_db 15.48; loop_gain_low_db 51.73 | row opamp_pm, met on the schematic: 80.1648 deg (at least 50) at ff_hot_slow_passives | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ff_hot_slow_passives --out build/sweeps/crossings_023 --samples 0` |
