@@ -9,7 +9,7 @@ CORNER   ?= tt
 SKEW     ?= 0.4n
 BUILD    := build
 
-CONTROLLER := $(BUILD)/ctrl/ocast_cosim.vvp $(BUILD)/ctrl/ocast_cosim_pair.vvp
+CONTROLLER := $(BUILD)/ctrl/ocast_cosim.vvp
 
 .PHONY: all build layout test unit signoff pending conversion bench sweeps clean
 
@@ -22,10 +22,6 @@ all: build
 build: $(CONTROLLER) layout
 
 $(BUILD)/ctrl/ocast_cosim.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
-
-$(BUILD)/ctrl/ocast_cosim_pair.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv rtl/ocast_cosim_pair.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -1,4 +1,4 @@
-OCAST wake bench: long power-down, then two conversions by handshake
+OCAST wake bench: power-down, then two conversions by handshake
 * ============================================================================
 * wake.sp                 First and second conversion after power-down
 * ============================================================================
@@ -30,10 +30,10 @@ Xiref  avdd bench iref bench_iref
 
 Xdut   avdd 0 clk1 clk2 iref pd_in rst_in dout ocast_analog
 
-* Power-down with the clocks running until 2 us. start then falls once ready
-* has risen, and rises again for the second conversion.
+* Power-down with the clocks running until 1 us. start then falls once ready
+* has risen, and rises again 0.4 us later for the second conversion.
 Vrstn  rstn_src  0 PULSE(0 {dvdd} 5n 100p 100p 1 2)
-Vstart start_src 0 PWL(0 0 2u 0 2.0001u {dvdd} 10.6u {dvdd} 10.6001u 0 11u 0 11.0001u {dvdd})
+Vstart start_src 0 PWL(0 0 1u 0 1.0001u {dvdd} 9.25u {dvdd} 9.2501u 0 9.65u 0 9.6501u {dvdd})
 
 Ain    [dout start_src rstn_src clk1] [dout_d start_d rstn_d clk1_d] to_logic
 Actrl  [dout_d start_d rstn_d clk1_d] [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] controller
@@ -56,7 +56,7 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .options method=gear reltol=1e-3 trtol=0.5
 
 .control
-tran 1n 19.25u 0 1n
+tran 1n 17.85u 0 1n
 let clk1a = v(xdut.clk1a)
 let clk2a = v(xdut.clk2a)
 set wr_singlescale

@@ -284,8 +284,67 @@ ns that the plus and minus 0.9 ns range needs.
 A cell with the switch above the starving device, whose source then stays on
 avss, showed no kick and no gap, but its tau fell to 163 ps at tt and moved
 by -21 and +33 % at ff_hot and ss_cold, since the present cell's tau rests
-on the kick itself. The row stays unmet until the delay cell is designed
-anew around a bias that its edges do not move.
+on the kick itself.
+
+A fourth cell was designed and is not in the circuit. It gives the starving
+device an equal dummy and drives every terminal of both to a rail in both
+phases. In the low phase a small PMOS pulls the foot to avdd, so the
+starving device is off with all its terminals high, while the dummy, whose
+channel is the cell input, is on at 0 V. In the high phase the two swap.
+nbias then sees the same gate charge at every rising edge whatever the
+phase before it lasted. Without node capacitor or resistor share, and with
+a 14.3 um2 mirror diode, the path bench read tau 998.8, 1040.5 and 997.1 ps
+and a duty gap of -0.42, +0.34 and -1.72 ps at tt, ss_cold and ff_hot
+(schematic), and 1002.8 ps at tt with reltol 1e-5. The wake bench at ff_hot
+counted 44 in both conversions against 44.87 (wake_count -0.87), and
+conversions at +0.8 ns erred by -0.84 at ff_hot and -0.65 at ss_cold
+(signoff sim, drawn core with the drawing of section 1.19, which these
+runs also hold). But the offset bench's 20 samples at tt read a
+mean of -2.95 ps and a sigma of 18.4 ps, -58.3 ps against the 50 ps limit,
+where the present cell read -46.8 ps with a sigma of 14.9 ps in the CI run
+of 4f1b85b. Over 20 seeds
+the path bench read a direct skew sigma of 8.8 ps against 5.7 ps with the
+present cell. The dummy's 24 um2 of gate on the cell input, against 10.8,
+carries the input gate's mismatch into the direct path. An input inverter
+twice as strong left the direct skew sigma at 8.0 ps (16 seeds), and a
+separate inverter pair to drive the dummy cut it to 3.9 ps but moved tau to
+1.20 ns. The offset row is in the specification and wake_count is the
+project's own, so the present cell stays until the balanced cell is resized
+around a driven dummy.
+
+Four sizings of the balanced cell failed before that. Keeping the node
+capacitor, the resistor and the 6 um starving device gave tau 729 ps, since
+the remaining kick during the discharge speeds the current up. Lengthening
+tau with a larger node capacitor or a narrower starving device gave 994 ps
+at tt but 1058 and 955 ps at ss_cold and ff_hot. Lowering the mirror
+current by 38 % lengthened tau by only 22 %, because the kick sets much of
+the current. A dummy split between the input and the output cut the kick
+but loaded the output, and tau moved by -15 % between 1.08 and 1.32 V.
+
+1.19 Fewer fingers in the comparator and op-amp, not taken
+----------------------------------------------------------
+
+The extraction writes one device for every gate finger, so the comparator's
+input pair of eight devices with eight fingers each becomes 64 PSP devices,
+and every whole-macro bench spends its time evaluating them. A drawing with
+two fingers of 8 um for each pair device, and two fingers instead of four
+for the op-amp's input pair and output device, was tried. Three things went
+wrong on the way, all seen on the extraction. Written drain first, each pair
+device gave its drain both outer stripes, 23.5 um2 a side against 16.3, and
+comparator_decision read 20.07 ns at ss_cold. Written tail first it left
+13.9 um2. With the inputs' spines beside dout and dout_b, 7.5 fF coupled a
+latch edge 6 ns before the strobe into inm, moved the inputs 3.7 mV apart
+and turned a 2 mV decision at tt. Two free columns left 2.1 fF. The
+op-amp's output sink at two fingers of 14 um took 17.0 uA against 12.4 uA,
+since the wider NMOS finger has a lower threshold than its 3.75 um
+reference, so it kept four fingers. The comparator then extracted as 56
+devices and the op-amp as 31, against 104 and 37. comparator_decision read
+15.97, 18.98 and 19.38 ns at tt, ss_cold and ff_hot (15.67, 18.65 and 19.14
+as drawn), and opamp_loop's phase margin 75.2, 85.7 and 63.9 degrees (76.6,
+87.2 and 65.3), and a conversion at +0.8 ns at tt ran 9 % faster. The change
+is not in the circuit. Mismatch sample 1 of the offset bench at tt stopped
+at 4.18 us with a time step too small at iref, so the offset row could not
+be read, and the drawing stays as it was until that sample runs.
 
 2. Benches
 ==========
@@ -450,6 +509,24 @@ runs, vntol 1e-5 with abstol 1e-10 took 176 s, a 2 ns cap 175 s, and trtol
 trtol 1 counted 58 as before, but its paths read tau 966.7 ps against
 969.1 ps at trtol 0.5 and 972 ps from the path bench, 0.55 % under, which
 R13 does not allow. None of the three was taken. The drawn comparator
-extracts as 104 single-finger devices against 39 in its schematic, and the
-whole core as about 120 devices more than its schematics, which adds to
-every evaluation.
+extracted then as 104 single-finger devices against 39 in its schematic, and
+the whole core as about 120 devices more than its schematics, which adds to
+every evaluation (section 1.19 has a change that was tried).
+
+2.12 Swap and wake benches for speed
+------------------------------------
+
+The swap bench ran two macros side by side, and with twice the devices and
+the union of both macros' time points it took 2,810 s under eight runs in
+CI, the longest single run. It now runs one macro through two conversions
+by handshake, the clocks changing pins during the power-down between them.
+It counted 45 and 19 at tt as before, in 1,423 s with about five runs
+sharing the cores. A second run of a conversion with a reset command
+between the two was tried first, but the co-simulated controller lost its
+ports after the reset (mismatched XSPICE and co-simulator input counts). The
+wake bench holds power-down for 1 us after the supply ramp instead of 2 us
+and drops start 0.14 us after ready instead of 0.48 us, which takes its run
+from 19.25 to 17.85 us. A conversion at +0.8 ns at tt with the comparator
+and op-amp of section 1.19 took 693 s against 763 s for the earlier drawing,
+run side by side, and counted 58 in both, but that drawing is not taken
+(section 1.19).

@@ -109,17 +109,19 @@ def following(sources, targets, window=PATH_WINDOW):
 
 def pin_skew(table, level, settle_clocks=2):
     """Mean time by which clk2's rising edge follows clk1's at the pins: positive when clk1 leads."""
-    time = column(table, "time")
-    first = crossings(time, column(table, "clk1"), level)
-    second = crossings(time, column(table, "clk2"), level)
-    period = clock_period(first)
-    first = first[settle_clocks:]
+    first = crossings(column(table, "time"), column(table, "clk1"), level)
+    return edge_skew(table, level, first[settle_clocks:], clock_period(first))
+
+
+def edge_skew(table, level, edges, period=100e-9):
+    """Mean time from each given clk1 edge to the nearest clk2 rising edge."""
+    second = crossings(column(table, "time"), column(table, "clk2"), level)
     gaps = []
-    for when in first:
+    for when in edges:
         nearest = second[numpy.argmin(numpy.abs(second - when))] if len(second) else math.nan
         if abs(nearest - when) < period / 4:
             gaps.append(nearest - when)
-    if len(gaps) < len(first) // 2 or not gaps:
+    if len(gaps) < len(edges) // 2 or not gaps:
         raise MeasureError("clk2 has no rising edge near most of clk1's")
     return float(numpy.mean(gaps))
 
@@ -299,14 +301,21 @@ def wake_figures(table, level):
 
 
 def swap_figures(table, level):
-    """Two macros in one run, the second with its clock pins exchanged."""
-    counts = []
-    for prefix in ("count", "swap_count"):
-        edges = ready_edges(table, level) if prefix == "count" else crossings(column(table, "time"), column(table, "swap_ready"), level)
-        if len(edges) != 1:
-            raise MeasureError(f"{prefix}: ready rose {len(edges)} times, not once")
-        counts.append(count_at(table, edges[0], level, prefix))
-    return {"count_direct": counts[0], "count_swapped": counts[1], "count_sum": counts[0] + counts[1]}
+    """One macro, two conversions, the second with its clock pins exchanged."""
+    found = conversions(table, level)
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} conversions in the run, not two")
+    skews = [edge_skew(table, level, one["edges"]) for one in found]
+    if not skews[0] > 0 > skews[1]:
+        raise MeasureError(f"pin skews of {skews[0] * 1e12:.1f} and {skews[1] * 1e12:.1f} ps: the clocks were not exchanged")
+    direct, swapped = (one["count"] for one in found)
+    return {
+        "count_direct":     direct,
+        "count_swapped":    swapped,
+        "count_sum":        direct + swapped,
+        "skew_direct_ps":   skews[0] * 1e12,
+        "skew_swapped_ps":  skews[1] * 1e12,
+    }
 
 
 # ----------------------------------------------------------------------------

@@ -169,12 +169,18 @@ def test_wake_ready_is_the_later_of_two(tmp_path, resets):
 def test_swapped_counts_sum(tmp_path):
     found = measure.swap_figures(table(tmp_path, waveforms.swap(400e-12, 45, 20)), LEVEL)
     assert (found["count_direct"], found["count_swapped"], found["count_sum"]) == (45, 20, 65)
+    assert (found["skew_direct_ps"], found["skew_swapped_ps"]) == pytest.approx((400, -400), abs=0.5)
 
 
-def test_swap_needs_both_macros(tmp_path):
-    signals = waveforms.swap(400e-12, 45, 19)
-    signals["swap_ready"] = waveforms.Signal()
-    with pytest.raises(measure.MeasureError, match="swap_count"):
+def test_swap_needs_two_conversions(tmp_path):
+    signals = waveforms.conversion(400e-12, 45)
+    with pytest.raises(measure.MeasureError, match="1 conversions"):
+        measure.swap_figures(table(tmp_path, signals), LEVEL)
+
+
+def test_swap_needs_the_exchange(tmp_path):
+    signals = waveforms.conversion(400e-12, [45, 19], conversions=2)
+    with pytest.raises(measure.MeasureError, match="not exchanged"):
         measure.swap_figures(table(tmp_path, signals), LEVEL)
 
 

@@ -26,10 +26,12 @@ class Signal:
         return self.set(start, high).set(start + width, 0.0)
 
 
-def clock(offset, clocks, duty=0.5):
+def clock(offset, clocks, duty=0.5, later_offset=None, change=None):
+    """Rising edges at FIRST + offset + k PERIOD, from clock change on at later_offset."""
     signal = Signal()
     for k in range(clocks):
-        signal.pulse(FIRST + offset + k * PERIOD, duty * PERIOD)
+        moved = change is not None and k >= change
+        signal.pulse(FIRST + (later_offset if moved else offset) + k * PERIOD, duty * PERIOD)
     return signal
 
 
@@ -54,17 +56,20 @@ SPIKE_WIDTH = 1e-9     # 1 pC a clock, 10 uA at 10 MHz
 
 def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=215e-12,
                current=80e-6, outa_low=0.20, outb_low=0.22, controller_count=None, conversions=1,
-               reset_clocks=(16, 16), select_high=True):
+               reset_clocks=(16, 16), select_high=True, exchange=None):
     """A conversion bench's waveforms: the controller's lines, the path outputs and the supply.
 
     The clk1 path is delayed where dout is high, or where it is low when
-    select_high is false, and the clk2 path in the other state.
+    select_high is false, and the clk2 path in the other state. ones is one
+    count for every conversion or a list with one for each. From clock
+    exchange on, the skew moves to the other pin.
     """
     releases = [3, 90][:conversions]
     clocks = releases[-1] + 86
+    counts = list(ones) if isinstance(ones, (list, tuple)) else [ones] * conversions
     signals = {
-        "clk1":     clock(0.0, clocks),
-        "clk2":     clock(skew, clocks),
+        "clk1":     clock(0.0, clocks, later_offset=skew, change=exchange),
+        "clk2":     clock(skew, clocks, later_offset=0.0, change=exchange),
         "clk1a":    Signal(),
         "clk2a":    Signal(),
         "pd_in":    Signal(VDD),
@@ -78,10 +83,10 @@ def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=2
     }
 
     # controller sequence with a known dout stream
-    pattern = [1] * ones + [0] * (64 - ones)
-    pattern = pattern[::2] + pattern[1::2]
-    count = ones if controller_count is None else controller_count
-    for release_clock, reset_length in zip(releases, reset_clocks):
+    for release_clock, reset_length, ones in zip(releases, reset_clocks, counts):
+        pattern = [1] * ones + [0] * (64 - ones)
+        pattern = pattern[::2] + pattern[1::2]
+        count = ones if controller_count is None else controller_count
         release = FIRST + release_clock * PERIOD + PERIOD / 2
         reset_end = release + reset_length * PERIOD
         ready = reset_end + PERIOD / 2 + 63 * PERIOD + 1e-9
@@ -107,18 +112,16 @@ def conversion(skew, ones, tau1=1.0e-9, tau2=1.04e-9, direct1=200e-12, direct2=2
     # path outputs, each clock's select taken from dout at its rising edge
     dout_times, dout_levels = zip(*signals["dout"].points)
     for k in range(clocks):
+        moved = exchange is not None and k >= exchange
         rising = FIRST + k * PERIOD
+        edge1 = rising + (skew if moved else 0.0)
+        edge2 = rising + (0.0 if moved else skew)
         delayed = (numpy.interp(rising, dout_times, dout_levels) > VDD / 2) == select_high
-        signals["clk1a"].pulse(rising + direct1 + (tau1 if delayed else 0.0), 40e-9)
-        signals["clk2a"].pulse(rising + skew + direct2 + (0.0 if delayed else tau2), 40e-9)
+        signals["clk1a"].pulse(edge1 + direct1 + (tau1 if delayed else 0.0), 40e-9)
+        signals["clk2a"].pulse(edge2 + direct2 + (0.0 if delayed else tau2), 40e-9)
     return signals
 
 
-def swap(skew, ones_direct, ones_swapped):
-    """Two macros in one run: the second sees the clocks on exchanged pins."""
-    signals = conversion(skew, ones_direct)
-    other = conversion(-skew, ones_swapped)
-    signals["swap_ready"] = other["ready"]
-    for bit in range(7):
-        signals[f"swap_count{bit}"] = other[f"count{bit}"]
-    return signals
+def swap(skew, ones_direct, ones_swapped, exchange=87):
+    """One macro, two conversions: the clocks change pins between them."""
+    return conversion(skew, [ones_direct, ones_swapped], conversions=2, exchange=exchange)
