@@ -51,8 +51,9 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 ## 2. Results
 
 The table lists the figures of one whole sign-off run (`make test` by
-`.ci/run` on a clean clone of commit 4f1b85b, 78 minutes on eight
-cores). Every bench that holds the core simulates the extraction of its
+`.ci/run` on a clean clone of commit 1498c47, 64 minutes on eight
+cores, the design as in 4f1b85b with the swap and wake benches of
+doc/failures.rst 2.12). Every bench that holds the core simulates the extraction of its
 eight drawn leaves (op-amp, leg, reset switches, capacitor pair, sense
 networks, divider, start-up timer and comparator) and the schematics of the
 blocks outside the core. Those figures are marked extracted. Counts are
@@ -87,9 +88,10 @@ The wake_count row misses at ff_hot because the delay cells' tau follows
 the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
 gap between tau1 and tau2 of 47.8 ps at tt, 34 ps at ss_cold and 54 ps at
 ff_hot (schematic of the paths, outside CI), against under 1 ps at equal
-duty, and the wake bench's paths read 965 and 905 ps at ff_hot. Three
-attempts at a fix are recorded in doc/failures.rst (1.18), and the row
-stays in signoff/pending until the delay cell is designed anew.
+duty, and the wake bench's paths read 965 and 905 ps at ff_hot. Four
+attempts at a fix are recorded in doc/failures.rst (1.18). The fourth, a
+cell with a balanced dummy, met the row at ff_hot but widened the offset
+row's spread to -58.3 ps, so the row stays in signoff/pending.
 
 The drawn cells are checked one configuration each in the same run. Every
 one ended SIGNOFF PASS with DRC and LVS clean, with the figures below.
