@@ -103,3 +103,27 @@ sweep-%: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Controller bench and flow
+# ----------------------------------------------------------------------------
+
+LOGIC       := $(BUILD)/logic
+LOGIC_BENCH := benches/logic/ocast_ctrl_model.sv benches/logic/ocast_ctrl_bench.sv
+LOGIC_RESET := benches/logic/ocast_ctrl_reset.sv
+
+.PHONY: logic logic-reset flow
+
+logic:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/bench.vvp rtl/ocast_ctrl.sv $(LOGIC_BENCH)
+	vvp -n $(LOGIC)/bench.vvp
+
+logic-reset:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/reset.vvp rtl/ocast_ctrl.sv $(LOGIC_RESET)
+	vvp -n $(LOGIC)/reset.vvp
+
+# The whole ORFS run goes under build/flow and takes about 2.5 minutes.
+flow:
+	$(PYTHON) flow/run_flow.py

@@ -5,7 +5,7 @@ OCAST conversion bench: one conversion of the whole macro with its controller
 
 .include blocks.spice
 
-.param skew  = 0.4n
+* The skew comes from signoff's header alone, so the deck sets no default.
 .param first = 10n
 
 * ----------------------------------------------------------------------------
@@ -42,8 +42,9 @@ Actrl  [dout_d start_d rstn_d clk1_d] [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_
 Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 count4 count3 count2 count1 count0 ready rst_in pd_in] to_analog
 
 * Vectors run from the most significant bit, as ocast_cosim.sv lists them.
+* python/bench.py links the controller into the run's folder.
 .model to_logic   adc_bridge (in_low={dvdd/2} in_high={dvdd/2} rise_delay=100p fall_delay=100p)
-.model controller d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/ocast_cosim.vvp"] delay=1n)
+.model controller d_cosim (simulation="ivlng" sim_args=["ocast_cosim.vvp"] delay=1n)
 .model to_analog  dac_bridge (out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
 
 * ----------------------------------------------------------------------------

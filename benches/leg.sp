@@ -56,7 +56,9 @@ VQ    legvg inm 0
 XW1   legvg 0 cparasitic c=3f
 XW2   pulse 0 cparasitic c=5f
 
-* Half-height widths 0.1, 0.2, 0.5, 1.0, 1.5, 2.0 and 2.5 ns at 400 ns + k 200 ns
+* Half-height widths 0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 0.3 and 0.4 ns at
+* 400 ns + k 200 ns. The last two give the model the charge near the
+* detector's overlap and stay out of the line.
 VPIN  pin 0 pwl(0 0
 + 400n 0    400.1n {vdd}  400.2n 0
 + 600n 0    600.1n {vdd}  600.2n {vdd}  600.3n 0
@@ -64,7 +66,9 @@ VPIN  pin 0 pwl(0 0
 + 1000n 0   1000.1n {vdd} 1001.0n {vdd} 1001.1n 0
 + 1200n 0   1200.1n {vdd} 1201.5n {vdd} 1201.6n 0
 + 1400n 0   1400.1n {vdd} 1402.0n {vdd} 1402.1n 0
-+ 1600n 0   1600.1n {vdd} 1602.5n {vdd} 1602.6n 0)
++ 1600n 0   1600.1n {vdd} 1602.5n {vdd} 1602.6n 0
++ 1800n 0   1800.1n {vdd} 1800.3n {vdd} 1800.4n 0
++ 2000n 0   2000.1n {vdd} 2000.4n {vdd} 2000.5n 0)
 * The last inverter is the detector's output stage, 2 um and 4 um. A driver
 * twice as strong hid a loss that only the conversion showed.
 XD1   pmid  pin  0    0    sg13_lv_nmos w=4u l=0.13u ng=1
@@ -89,8 +93,8 @@ XD4   pulse pmid bsup bsup sg13_lv_pmos w=4u l=0.13u ng=1   $ as ocast_pfd XM25
 * shorter pulse (the overlap bench, leg_pulse_min). The 0.1 ns pulse is
 * still driven, and its charge is printed apart as short_fc.
 .control
-save i(vq) v(xl.far) v(avdd) v(vcm)
-tran 10p 1800n 0 1n
+save i(vq) v(xl.far) v(avdd) v(vcm) v(out)
+tran 10p 2300n 0 1n
 let q=integ(i(vq))
 meas tran qa0 find q at=380n
 meas tran qa1 find q at=580n
@@ -100,6 +104,8 @@ meas tran qa4 find q at=1180n
 meas tran qa5 find q at=1380n
 meas tran qa6 find q at=1580n
 meas tran qa7 find q at=1780n
+meas tran qa8 find q at=1980n
+meas tran qa9 find q at=2180n
 
 * The idle current (drive device leakage, nA at ff_hot) is read before the
 * first pulse, where nothing else flows, and taken out of every window.
@@ -139,8 +145,42 @@ meas tran far_low min  v(xl.far) from=1599n to=1610n
 let far_over_avdd_mv=(far_top-supply)*1e3
 let far_under_vcm_mv=(common-far_low)*1e3
 
+* Each width's charge feeds the model, and the output step of the widest
+* pulse gives it the integrating capacitance.
+let charge_200ps_fc=qf[0]
+let charge_300ps_fc=(qa8-qa7-qleak)*1e15
+let charge_400ps_fc=(qa9-qa8-qleak)*1e15
+let charge_500ps_fc=qf[1]
+let charge_1000ps_fc=qf[2]
+let charge_1500ps_fc=qf[3]
+let charge_2000ps_fc=qf[4]
+let charge_2500ps_fc=qf[5]
+meas tran out_before find v(out) at=1599n
+meas tran out_after  find v(out) at=1780n
+let out_step_mv=(out_before-out_after)*1e3
+
+* The current at rest grows with the output's fall from vcm. Its rise from
+* before the first pulse to 200 ns after the last, over that fall, is the
+* model's integrator leak.
+meas tran late_idle avg i(vq) from=2200n to=2300n
+meas tran late_out find v(out) at=2300n
+meas tran late_common find v(vcm) at=2300n
+let late_idle_na=late_idle*1e9
+let out_fall_mv=(late_common-late_out)*1e3
+
 print leg_idle_na
 print short_fc
+print charge_200ps_fc
+print charge_300ps_fc
+print charge_400ps_fc
+print charge_500ps_fc
+print charge_1000ps_fc
+print charge_1500ps_fc
+print charge_2000ps_fc
+print charge_2500ps_fc
+print out_step_mv
+print late_idle_na
+print out_fall_mv
 print slope_ua
 print intercept_fc
 print worst_residual_fc

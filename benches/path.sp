@@ -95,14 +95,28 @@ XW6     dn       0        cparasitic c=3f
 save clk1 clk2 out1 out2 avdd
 * The run number is a variable, since each run's vectors belong to its own
 * plot.
+* The model's block run gives -D path_runs=1 -D path_step=1n -D path_last=6,
+* for the equal duty alone, a coarser step cap and clocks 2 to 5.
+if $?path_runs = 0
+  set path_runs = 2
+end
+if $?path_step = 0
+  set path_step = 0.1n
+end
+if $?path_last = 0
+  set path_last = 10
+end
+let clocks = $path_last - 2
+let per_state = clocks/2
+let stop = $path_last*100e-9
 set run = 1
-while $run <= 2
+while $run <= $path_runs
   if $run = 2
     alterparam high1 = 39.9n
     alterparam high2 = 59.9n
     reset
   end
-  tran 0.1n 1000n 0 0.1n
+  tran 0.1n $&stop 0 $path_step
   meas tran supply find v(avdd) at=1n > /dev/null
   let half = supply/2
   let direct1 = 0
@@ -111,15 +125,15 @@ while $run <= 2
   let delayed2 = 0
   let found = 0
   let k = 3
-  while k <= 10
+  while k <= $path_last
     meas tran d1 trig v(clk1) val=$&half rise=$&k targ v(out1) val=$&half rise=$&k > /dev/null
     meas tran d2 trig v(clk2) val=$&half rise=$&k targ v(out2) val=$&half rise=$&k > /dev/null
     if k % 2 = 1
-      let delayed1 = delayed1 + d1/4
-      let direct2 = direct2 + d2/4
+      let delayed1 = delayed1 + d1/per_state
+      let direct2 = direct2 + d2/per_state
     else
-      let direct1 = direct1 + d1/4
-      let delayed2 = delayed2 + d2/4
+      let direct1 = direct1 + d1/per_state
+      let delayed2 = delayed2 + d2/per_state
     end
     if d1 > 0 & d2 > 0
       let found = found + 1
@@ -131,8 +145,8 @@ while $run <= 2
 
 * A failed measure keeps its old value, so each is cleared after use and
 * counted. With any missing, no figure is printed and the bench fails.
-  if found < 8
-    echo "path: $&found of 8 clocks measured in run $run"
+  if found < clocks
+    echo "path: $&found of $&clocks clocks measured in run $run"
     quit 1
   end
 
@@ -158,13 +172,15 @@ let tau2_ps = $even_tau2
 let skew_ps = $even_skew
 let tau_ps = (tau1_ps + tau2_ps)/2
 let tau_gap_ps = tau1_ps - tau2_ps
-let duty_gap_ps = duty_tau1 - duty_tau2
 print tau1_ps
 print tau2_ps
 print tau_ps
 print tau_gap_ps
 print skew_ps
-print duty_gap_ps
+if $path_runs = 2
+  let duty_gap_ps = duty_tau1 - duty_tau2
+  print duty_gap_ps
+end
 .endc
 
 .end

@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,9 @@ PERIOD_MAX   = 200e-9     # longest clock period accepted
 PATH_WINDOW  = 20e-9      # a path output edge must follow its input within this
 SETTLE_TIME  = 2e-9       # count bits are read this long after ready rises
 COUNTED      = 64         # clocks in one conversion
+SKEW_MATCH   = 5e-12      # pin skew against the skew the run was given
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class MeasureError(Exception):
@@ -67,6 +71,14 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"the waveforms have no vector {name}")
     return table[name]
+
+
+def spice_number(text):
+    """A SPICE number such as 0.4n, -8e-10 or 400p."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?s?\s*", text.lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -257,8 +269,11 @@ def supply_current(table, start, stop):
     return float(numpy.trapezoid(samples, grid) / (stop - start))
 
 
-def conversion_figures(table, level):
+def conversion_figures(table, level, expected):
+    """Figures of one conversion run that was given the skew expected."""
     skew = pin_skew(table, level)
+    if abs(skew - expected) > SKEW_MATCH:
+        raise MeasureError(f"the pins show a skew of {skew * 1e12:.1f} ps where the run was given {expected * 1e12:.1f} ps")
     found = conversions(table, level)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} conversions in the run, not one")
@@ -330,6 +345,7 @@ def main(arguments=None):
     parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("table", nargs="?", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--skew", default=os.environ.get("SIGNOFF_SKEW"), help="skew the run was given (default: $SIGNOFF_SKEW)")
     options = parser.parse_args(arguments)
 
     table = options.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{options.bench}.dat")
@@ -338,7 +354,8 @@ def main(arguments=None):
         print("error: the supply voltage is unknown; give --vdd or set SIGNOFF_VDD", file=sys.stderr)
         return 2
     try:
-        figures = FIGURES[options.bench](read_table(table), vdd / 2)
+        given = [] if options.bench != "conversion" else [spice_number(options.skew or "")]
+        figures = FIGURES[options.bench](read_table(table), vdd / 2, *given)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,11 +4,13 @@
 
 import argparse
 import concurrent.futures
+import json
 import math
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -93,6 +95,15 @@ def command(one, folder):
 # Conversion deck at a tenfold tighter tolerance
 # ----------------------------------------------------------------------------
 
+def conversion_cells():
+    """The leaves that the conversion command lists in signoff/ocast.toml."""
+    benches = tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])
+    for bench in benches:
+        if bench.get("name") == "conversion" and bench.get("cell"):
+            return bench["cell"]
+    raise SystemExit(f"{CONFIG}: no conversion bench with its cells")
+
+
 def write_tight():
     """A copy of the conversion deck with reltol 1e-4, and a configuration that adds it."""
     deck = (ROOT / "benches" / "conversion.sp").read_text()
@@ -108,8 +119,8 @@ def write_tight():
         'include = "signoff/ocast.toml"\n\n'
         "[[bench]]\n"
         'name    = "conversion_tight"\n'
-        'deck    = "build/sweeps/tolerance/conversion.sp"\n'
-        'post    = "python3 python/measure.py conversion"\n'
+        'command = "python3 python/bench.py conversion --deck build/sweeps/tolerance/conversion.sp"\n'
+        f"cell    = {json.dumps(conversion_cells())}\n"
         "minutes = 90\n")
 
 

@@ -100,7 +100,7 @@ def test_tau_needs_the_path_outputs(tmp_path):
     signals = waveforms.conversion(0.0, 32)
     del signals["clk1a"]
     with pytest.raises(measure.MeasureError, match="no vector clk1a"):
-        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+        measure.conversion_figures(table(tmp_path, signals), LEVEL, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +109,7 @@ def test_tau_needs_the_path_outputs(tmp_path):
 
 @pytest.mark.parametrize("skew, ones", [(400e-12, 45), (-400e-12, 19), (0.0, 32), (800e-12, 57), (-800e-12, 7)])
 def test_conversion_count_and_error(tmp_path, skew, ones):
-    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(skew, ones)), LEVEL)
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(skew, ones)), LEVEL, skew)
     ideal = 32 * (1 + skew / 1.02e-9)
     assert found["count"] == ones
     assert found["count_error"] == pytest.approx(ones - ideal, abs=0.01)
@@ -119,32 +119,57 @@ def test_conversion_count_and_error(tmp_path, skew, ones):
 
 
 def test_supply_current_counts_the_spikes(tmp_path):
-    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, current=80e-6)), LEVEL)
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, current=80e-6)), LEVEL, 0.0)
     assert found["iavdd_ua"] == pytest.approx(90.0, abs=0.2)
 
 
 @pytest.mark.parametrize("outa, outb", [(0.18, 0.25), (0.25, 0.18)])
 def test_lowest_output_in_both_orders(tmp_path, outa, outb):
-    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, outa_low=outa, outb_low=outb)), LEVEL)
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32, outa_low=outa, outb_low=outb)), LEVEL, 0.0)
     assert found["out_min_v"] == pytest.approx(0.18, abs=1e-6)
 
 
 def test_release_to_ready(tmp_path):
-    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32)), LEVEL)
+    found = measure.conversion_figures(table(tmp_path, waveforms.conversion(0.0, 32)), LEVEL, 0.0)
     assert found["ready_us"] == pytest.approx((16.5 + 63) * 0.1 + 0.001, abs=1e-4)
 
 
 def test_controller_count_must_match_dout(tmp_path):
     signals = waveforms.conversion(0.0, 32, controller_count=33)
     with pytest.raises(measure.MeasureError, match="counted 33"):
-        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+        measure.conversion_figures(table(tmp_path, signals), LEVEL, 0.0)
+
+
+@pytest.mark.parametrize("given", [394e-12, 406e-12, -400e-12, 0.0])
+def test_skew_given_must_match_the_pins(tmp_path, given):
+    signals = waveforms.conversion(400e-12, 45)
+    with pytest.raises(measure.MeasureError, match="was given"):
+        measure.conversion_figures(table(tmp_path, signals), LEVEL, given)
+
+
+@pytest.mark.parametrize("given", [396e-12, 404e-12])
+def test_skew_within_five_picoseconds_passes(tmp_path, given):
+    signals = waveforms.conversion(400e-12, 45)
+    assert measure.conversion_figures(table(tmp_path, signals), LEVEL, given)["count"] == 45
+
+
+@pytest.mark.parametrize("text, value", [("0.4n", 0.4e-9), ("-8e-10", -0.8e-9), ("400p", 0.4e-9), ("0", 0.0),
+                                         ("1.5meg", 1.5e6), ("2m", 2e-3), ("-0.9ns", -0.9e-9)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value, rel=1e-12, abs=1e-30)
+
+
+@pytest.mark.parametrize("text", ["", "n", "0.4x", "1e-9 2", "nan"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.spice_number(text)
 
 
 def test_no_ready_fails(tmp_path):
     signals = waveforms.conversion(0.0, 32)
     signals["ready"] = waveforms.Signal()
     with pytest.raises(measure.MeasureError, match="ready never rose"):
-        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+        measure.conversion_figures(table(tmp_path, signals), LEVEL, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -218,17 +243,17 @@ def test_missing_vector_fails(tmp_path):
     signals = waveforms.conversion(0.0, 32)
     del signals["outb"]
     with pytest.raises(measure.MeasureError, match="no vector outb"):
-        measure.conversion_figures(table(tmp_path, signals), LEVEL)
+        measure.conversion_figures(table(tmp_path, signals), LEVEL, 0.0)
 
 
 def test_command_line_fails_on_broken_input(capsys):
-    assert measure.main(["conversion", str(waveforms_path("garbled.dat")), "--vdd", "1.2"]) == 1
+    assert measure.main(["conversion", str(waveforms_path("garbled.dat")), "--vdd", "1.2", "--skew", "0"]) == 1
     assert "error:" in capsys.readouterr().err
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
     waveforms.write(tmp_path / "conversion.dat", waveforms.conversion(400e-12, 45), "test case")
-    assert measure.main(["conversion", str(tmp_path / "conversion.dat"), "--vdd", "1.2"]) == 0
+    assert measure.main(["conversion", str(tmp_path / "conversion.dat"), "--vdd", "1.2", "--skew", "400p"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert int(printed["count"]) == 45
 
