@@ -75,8 +75,8 @@ The following table lists the findings of the first round.
        count after a new start.
      - Moderate
      - Start and ready form a four-phase handshake with abort.
-     - controller bench (not yet built, listed as pending); wake bench
-       runs the handshake twice
+     - logic bench (held start, an abort after every clock, early
+       restart); wake bench runs the handshake twice
    * - R8
      - A near-minimum restoring inverter adds about 10 ps of offset sigma,
        and |mean| + 3 sigma over 20 samples exceeds 50 ps in about one seed
@@ -237,8 +237,11 @@ benches on the drawn leaves, the others from the schematic.
      - A faithful model follows a slipped block, so model_agreement does
        not move under a fault.
      - Serious
-     - Comes with the model.
-     - listed as pending (fault_circuit_model)
+     - The model's own count at zero skew, from block simulations alone,
+       is held to 32 within one count (project row model_zero on the
+       model_inl bench). The slip is planted in ocast_pfd, which is
+       simulated from its schematic.
+     - fault pfd_up_stage on row model_zero
    * - R22
      - A crossing added as a corner of signoff/ocast.toml would run every
        row there.
@@ -246,3 +249,110 @@ benches on the drawn leaves, the others from the schematic.
      - The crossings stand in sweeps/crossings.toml, which is not a
        sign-off configuration, and sweeps/record.py runs them outside CI.
      - `make sweep-crossings`, `make sweep-corners`
+
+4. Fourth round
+===============
+
+The drawn core was simulated again side by side with the first landed deck,
+the comparator was read on its extraction at several overdrives, and an
+ideal 64-clock loop was run in a few lines of Python. The plan for the
+model, the controller and the datasheet was then read against the
+specification and signoff's rules. Each case is listed with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The drawn conversion took 834 s against 801 s for the first landed
+       deck, and the model's five typical conversions would have added
+       five more runs.
+     - Serious
+     - The conversion bench is a command that runs the transistor
+       conversion and, on a second core beside it, the model's block
+       simulations at the same corner. model_agreement reads
+       conversion.count_gap. Run side by side on one machine, the landed
+       deck and the command's deck each took about 25 minutes for one
+       conversion at tt, so the conversion itself is no faster.
+     - whole CI run; conversion_time stays pending
+   * - R24
+     - The count error at plus and minus 0.8 ns is mostly the loop's end
+       state, and the rest was not explained.
+     - Serious
+     - python/model.py runs the loop clock by clock from the reset, so the
+       end state is exact, and the conversion bench prints each circuit
+       term's share and the end state's at every corner.
+     - conversion bench (end_state, share_*, circuit_share)
+   * - R25
+     - Tau rests on the bias kick, so it follows the clock duty, and
+       wake_count reads -1.68 at ff_hot.
+     - Serious
+     - Open. The balanced cell with a driven dummy comes after the
+       specification stands.
+     - wake_count, pending
+   * - R26
+     - The comparator's extraction needs up to 19.1 ns for a 2 mV
+       decision against a one-shot of about 21 ns at ff_hot, and a held
+       decision acts as hysteresis.
+     - Moderate
+     - The comparator bench drives its strobe through the real one-shot
+       and its inputs through the sense networks, and prints the offset
+       and the smallest overdrive decided inside the one-shot. It decides
+       0.055 mV or less at tt, ss_cold and ff_hot, and the model reads both
+       figures. Neither term reaches 0.2 count, so the circuit is unchanged.
+     - comparator bench; the model's offset and overdrive shares
+   * - R27
+     - The layout scripts are a general placer and router, and the
+       comparator's extraction carries an offset its schematic does not.
+     - Moderate
+     - Open. Each leaf states its own placement after the specification
+       stands.
+     - DRC, LVS and the extracted rows as now
+   * - R28
+     - A fault aimed at model_agreement would rerun conversions at every
+       corner.
+     - Moderate
+     - The model's fault sits on model_zero, on the short model_inl bench.
+     - fault pfd_up_stage
+   * - R29
+     - A default skew in a command's deck wins over the header, and the
+       pins' skew check would not see it.
+     - Serious
+     - conversion.sp sets no skew, python/bench.py links the controller
+       into the run folder, and measure.py fails when the pin skew differs
+       from SIGNOFF_SKEW by more than 5 ps.
+     - tests/test_measure.py (skews given 6 ps off and of the wrong sign)
+   * - R30
+     - A circuit share of 0.8 count at plus 0.8 ns fails count_corners for
+       some tau.
+     - Serious
+     - Project row circuit_share, at most 0.6 count at plus and minus
+       0.8 ns at every corner, read from the model's mean count over one
+       code width of skew.
+     - row circuit_share
+   * - R31
+     - Raw counts against an end-point line read up to 0.6 count for a
+       perfect loop.
+     - Serious
+     - model.inl finds each code transition by bisection and takes the
+       deviations from the line through the first and last.
+     - tests/test_model.py (ideal loop under 0.02, a known leak against
+       an independent recurrence); model_inl bench
+   * - R32
+     - Firmware that raises start again before ready falls reads the old
+       count.
+     - Serious
+     - The datasheet's procedure waits for ready to fall, and gives start
+       to ready as synchroniser clocks plus 79.5 clocks.
+     - logic bench (restarts before ready falls); doc/datasheet.rst
+   * - R33
+     - Marking wake_count out of reach would let an unmet row stand at a
+       release.
+     - Serious
+     - It stays pending as unmet, without out_of_reach.
+     - signoff/pending
