@@ -346,6 +346,26 @@ is not in the circuit. Mismatch sample 1 of the offset bench at tt stopped
 at 4.18 us with a time step too small at iref, so the offset row could not
 be read, and the drawing stays as it was until that sample runs.
 
+1.20 Model one count from the transistors at two corner skews
+-------------------------------------------------------------
+
+With every parameter from its block simulation, the model counts 6, 19,
+32, 45 and 58 at the five typical skews, as the transistors do. At ss_cold
+it counts 6 at -0.8 ns, where the drawn core counted 7, and at ff_hot 59 at
++0.8 ns, where the drawn core counted 58 (CI run of 1498c47). In both cases
+the ideal loop sits within a tenth of a code of a transition, so a shift of
+3 to 8 ps of skew decides the count. Three effects that the block
+simulations show are not in the model yet. The conversion's own paths read
+tau1 974.0 and tau2 964.1 ps at tt and +0.8 ns, where the path bench reads
+971.8 ps for both, because each path's tau follows its select pattern (the
+bias kick of section 1.18), worth about -0.08 count there. The comparator
+reads the integrators through its 16 to 24 ns sense networks about 50 ns
+after the pulses, so about a tenth of each clock's step is not yet seen at
+the strobe. Each dout edge also leaves about 0.2 mV on the sense inputs
+that favours the next toggle. The model's count_gap is printed at ss_cold
+and ff_hot and gates nothing, and the circuit share stays within 0.2 count
+at every corner.
+
 2. Benches
 ==========
 
@@ -530,3 +550,35 @@ from 19.25 to 17.85 us. A conversion at +0.8 ns at tt with the comparator
 and op-amp of section 1.19 took 693 s against 763 s for the earlier drawing,
 run side by side, and counted 58 in both, but that drawing is not taken
 (section 1.19).
+
+2.13 Conversion as a command bench
+----------------------------------
+
+The conversion bench became a command that writes the deck with signoff's
+header and netlist and runs the model's block simulations on a second core
+beside it. The command's deck and the landed plain deck, run side by side
+on this machine at tt with up to four other runs, took 26 and 25 minutes
+for one conversion (+0.8 and +0.4 ns), so nothing was gained or lost. The
+command's deck counted 58 at +0.8 ns with tau 969.1 ps and 111.38 uA, the
+figures of the CI run of 1498c47. The block simulations take about four
+minutes on their own core, so they end long before the conversion.
+
+2.14 Leg charge near the overlap
+--------------------------------
+
+The model first read the leg's charge at 0.2 and 0.5 ns only and drew a
+straight segment between them. The detector's late pulse lasts its overlap,
+353 ps at tt, so every clock's short pulse fell on that segment, and the
+leg's curvature read as 0.25 count of the error at plus and minus 0.8 ns.
+The leg bench now adds pulses of 0.3 and 0.4 ns after the others, outside
+its straight-line fit, and the share is 0.05 count at tt, 0.07 at ss_cold
+and 0.11 at ff_hot.
+
+2.15 Path block for the model
+-----------------------------
+
+The path bench took 315 s at tt for its two runs of 1 us with steps capped
+at 0.1 ns. Each conversion's model needs only the equal-duty tau, so the
+block run sets path_runs=1, path_step=1n and path_last=6 on ngspice's command
+line and measures clocks 2 to 5. It takes 49 s and reads tau 971.78 ps
+against 972.06 ps from the whole path bench, whose own figures did not move.

@@ -161,8 +161,9 @@ tolerance and at reltol 1e-4.
 
 ## 5. Use
 
-Two tools are required beyond the kit: ngspice with d_cosim and Icarus
-Verilog, and the project's sign-off command `signoff`. The sign-off verdict
+The tools required beyond the kit are ngspice with d_cosim, Icarus
+Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts, and the
+project's sign-off command `signoff`. The sign-off verdict
 is the last line that `signoff run` prints, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which `make test` prints.
@@ -180,9 +181,17 @@ The tests, the whole sign-off run and the pending list:
 make test
 ```
 
-`.ci/run` installs what the build needs (pytest and numpy in a virtual
-environment, and the Debian packages make and python3-venv), builds the
-controller from source and runs `make test`.
+The controller's bench, its reset test in Icarus and its OpenROAD flow run
+alone as `make logic`, `make logic-reset` and `make flow`. The datasheet's
+plots are drawn from a whole sign-off run's folder:
+
+```
+build/venv/bin/python doc/plots.py build/signoff/ocast/spec
+```
+
+`.ci/run` installs what the build and the tests need (pytest, numpy and
+matplotlib in a virtual environment, and the Debian packages make and
+python3-venv), builds the controller from source and runs `make test`.
 
 ## 6. Files
 
@@ -191,9 +200,11 @@ controller from source and runs `make test`.
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | controller and its d_cosim wrappers |
 | benches/ | ngspice decks, one a specification row or block |
+| benches/logic/ | controller bench, its reference model and the reset test |
+| flow/ | OpenROAD flow settings, constraints and script for the controller |
 | layout/ | drawing scripts of the core, its leaves and the GDS steps |
 | sweeps/ | sweep recorder, crossings and the recorded results |
-| python/ | waveform measurements used by the benches |
+| python/ | loop model, its block simulations, the command benches and the waveform measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | tests of the measurement code, with their cases |
-| doc/ | design review and design failures |
+| tests/ | tests of the model, the measurements and the flow script, with their cases and planted faults |
+| doc/ | datasheet, its plot script and plots, design review and design failures |
