@@ -140,11 +140,19 @@ floor(63x) + 1 with x = (1 + skew/tau)/2. Its error against the ideal
 count therefore depends on where the loop ends, between -0.90 and +0.09
 count at skew 0.8 tau and mirrored at -0.8 tau. The rest of the error is
 the circuit's own share, which the model splits into its terms (section 6).
+The figure shows the count error against skew from the model at each
+corner, with the transistor conversions as markers. doc/plots.py drew it
+from the conversions of the CI run of 2cc510b and `signoff sim` runs of the
+model_inl bench on the same code.
+
+.. image:: count_skew.png
 
 5. Electrical characteristics
 =============================
 
-The figures below come from the sign-off runs named in each row. The core
+The count errors, the model's figures and the converting supply current
+come from the CI run of 2cc510b, and the other figures from the CI run of
+1498c47, whose circuit is the same. The core
 (both integrators with their legs and reset switches, the divider and the
 comparator) is simulated from its extracted layout, and the other blocks
 from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -174,8 +182,18 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - +0.21, 0.00, -1.31 count
      - within 1.5
      - extracted
+   * - Model count minus transistor count, five typical skews
+     - tt
+     - 0 at every skew
+     - within 1
+     - model, extracted
+   * - Circuit share of the count error, plus and minus 0.8 ns
+     - every corner
+     - -0.175 to +0.010 count
+     - within 0.6 (project)
+     - model
    * - Analog supply current, converting
-     - tt, 10 MHz
+     - tt, 10 MHz, zero skew
      - 111.5 uA
      - at most 130 uA
      - extracted
@@ -200,16 +218,120 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - 63 to 65
      - extracted
 
+The figure shows the avdd current of one conversion at tt and zero skew,
+averaged over each clock, through power-down, reset and counting
+(doc/plots.py, CI run of 2cc510b, extracted core).
+
+.. image:: supply_current.png
+
 6. Model
 ========
 
-python/model.py models the loop clock by clock from the two paths' tau,
-the detector's overlap on each side, each leg's charge against pulse
-width, the op-amp's gain, the integrator's leak and the comparator's offset
-and dead band. Each parameter comes from a short block simulation at the
-same corner, on the same cells and extractions as the transistor benches.
-Integrator noise from .noise is printed apart as an estimate, since
-ngspice's devices are silent in transient.
+python/model.py runs the loop clock by clock, from the 16-clock reset
+through the 64 counted clocks, so the loop's end state is carried exactly.
+Each clock's pulse widths follow from the two paths' tau and direct skew
+and the detector's overlap on each side. Each leg's charge is read from a
+table against pulse width, which holds the virtual-ground bump and the
+leg's curvature. The integrator outputs fall by that charge over the
+integrating capacitance, with the finite op-amp gain and a leak, and the
+comparator decides on their difference with its offset and the smallest
+overdrive that it decides inside the strobe one-shot. Every parameter
+comes from a short block simulation at the same corner (path, overlap,
+leg, opamp_gain, comparator and noise benches), on the same cells and
+extractions as the transistor benches. Nothing is fitted to a transistor
+conversion.
+
+The conversion bench runs the model beside every transistor conversion and
+prints the model's count, its gap to the transistors, and each circuit
+term's share of the count error. A share is the model's mean count over
+one code width of skew with every term, less the same mean without that
+term, so it is a continuous figure. The shares at plus 0.8 ns are listed
+in the following table, in counts (CI run of 2cc510b, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term at +0.8 ns
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Path tau, tau1 against tau2
+     - 0.000
+     - 0.000
+     - +0.015
+   * - Direct skew between the paths
+     - -0.010
+     - -0.015
+     - -0.005
+   * - Detector overlap, up against down
+     - +0.035
+     - +0.040
+     - +0.025
+   * - Leg curvature and virtual-ground bump
+     - -0.050
+     - -0.070
+     - -0.105
+   * - Integrator leak and rest current
+     - +0.015
+     - +0.010
+     - +0.005
+   * - Comparator offset
+     - -0.105
+     - -0.085
+     - -0.125
+   * - Comparator dead band
+     - +0.015
+     - +0.010
+     - +0.005
+   * - Finite op-amp gain, leg mismatch
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Circuit share, all terms together
+     - -0.110
+     - -0.095
+     - -0.175
+   * - End state of the loop at this skew
+     - -0.343
+     - +0.006
+     - -0.187
+   * - Model count, transistor count
+     - 58, 58
+     - 57, 57
+     - 59, 58
+
+At the five typical skews the model counts 6, 19, 32, 45 and 58, as the
+transistors do, and the circuit share stays within 0.18 count at plus and
+minus 0.8 ns at every corner against the project's 0.6 count bound. At
+ss_cold and +0.8 ns the ideal loop sits 0.09 code above a transition, so
+the circuit's -0.095 count moves the count from 58 to 57, an error of
+-1.07. At ff_hot and +0.8 ns the model counts 59 and the transistors 58,
+an error of -1.31 that the model does not explain.
+
+The model's INL over plus and minus 0.9 ns, taken at the code transitions
+against the line through the first and last, is 0.028, 0.084 and 0.042
+count at tt, ss_cold and ff_hot against the 0.5 count stretch bound
+(`signoff sim` of the model_inl bench on the code of 2cc510b). Its count at
+zero skew is 32 at every corner. The figure shows the INL at each code.
+
+.. image:: model_inl.png
+
+Integrator noise is estimated from .noise of one integrator between pulses
+(noise bench), since ngspice's devices are silent in transient and it has
+no periodic noise analysis. The noise at one comparator input, integrated
+from 10 kHz to 1 GHz, reads 183, 148 and 219 uV rms at tt, ss_cold and
+ff_hot. Taken as independent on both inputs and referred through the leg's
+step, this is an input noise of about 110, 120 and 94 ps rms on each decision
+(CI run of 2cc510b), or 0.05 to 0.06 count on the conversion's end state.
+The estimate does not cancel vcm's share, which is common to both inputs.
+
+The model does not yet carry three effects seen in block simulations: the
+tau of each path follows its select pattern, the comparator reads the
+integrators through its sense networks before they have fully settled, and
+each dout edge leaves about 0.2 mV on the sense inputs. Together they are
+estimated at up to 0.2 count, and they are the likely cause of the model's
+one-count gaps at ss_cold (-0.8 ns) and ff_hot (+0.8 ns).
 
 7. Zero-skew offset
 ===================
@@ -232,8 +354,49 @@ comparator inputs are mirrored about the core's axis.
 
 .. image:: ocast_core.png
 
-9. Known limits
-===============
+9. Controller
+=============
+
+The controller is verified in Icarus by a self-checking bench against a
+reference model written apart from the RTL. It covers every count from 0
+to 64, fixed and seeded dout patterns, an abort after every clock, start
+held through ready, restarts before ready falls and rst_n at 28 points,
+and reads 0 mismatches over 44,292 compared clock edges in 256 cases. A
+reset test starts three controllers from unknown state and finds no
+unknown output after reset (`signoff sim` of the logic and logic_reset
+benches on the code of 2cc510b). Two behaviours are worth noting
+for firmware. A start pulse that spans exactly one rising edge of clk1
+releases power-down for one clock and powers down again. A pulse on rst_n
+while start is held starts a new conversion.
+
+The stock OpenROAD flow places and routes the controller at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 %
+derate. The results are listed in the following table (`signoff sim` of
+the flow bench on the code of 2cc510b).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing, antenna and DRC violations
+     - 0
+     - 0
+   * - Worst setup slack, 100 ns clock
+     - 8.620 ns (slow)
+     - at least 0
+   * - Worst hold slack
+     - 0.111 ns (fast)
+     - at least 0
+
+The violation count leaves out the KLayout deck's 15 density and coverage
+rules, which apply to a whole chip and are met at chip assembly. The flow
+script prints this exclusion on every run.
+
+10. Known limits
+================
 
 The delay cells' tau follows the clock duty, because each edge kicks the
 starving device's bias and the bias recovers over about 100 ns. With clk1

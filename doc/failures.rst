@@ -582,3 +582,18 @@ at 0.1 ns. Each conversion's model needs only the equal-duty tau, so the
 block run sets path_runs=1, path_step=1n and path_last=6 on ngspice's command
 line and measures clocks 2 to 5. It takes 49 s and reads tau 971.78 ps
 against 972.06 ps from the whole path bench, whose own figures did not move.
+
+2.16 Whole CI run on a slower machine
+-------------------------------------
+
+`.ci/run` on a clean clone of 2cc510b started at the same design as the
+run of 1498c47, which took 64 minutes, with only the model's block
+simulations added beside each conversion. On this machine (eight cores
+sharing 8 MiB of last-level cache) each conversion took 29 to 35 minutes
+with eight runs sharing the cores, against 12 to 14 minutes in the run of
+1498c47, and the offset samples about 9 minutes each. After 80 minutes the
+conversions and the first 15 offset samples had ended and the swap bench,
+the wake runs and the shorter benches had not, so the whole run needs about
+twice the 64 minutes, beyond CI's 120. The block simulations take about a
+tenth of the run's core time. The fix lies in the conversion's cost
+(conversion_time in signoff/pending).

@@ -50,15 +50,19 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 
 ## 2. Results
 
-The table lists the figures of one whole sign-off run (`make test` by
-`.ci/run` on a clean clone of commit 1498c47, 64 minutes on eight
-cores, the design as in 4f1b85b with the swap and wake benches of
-doc/failures.rst 2.12). Every bench that holds the core simulates the extraction of its
-eight drawn leaves (op-amp, leg, reset switches, capacitor pair, sense
-networks, divider, start-up timer and comparator) and the schematics of the
-blocks outside the core. Those figures are marked extracted. Counts are
-count errors against 32(1 + skew/tau), with tau from the macro's own paths
-in the same run.
+The table lists the figures of the sign-off runs of this design. The
+conversion rows, the model's rows and the converting supply current come
+from `.ci/run` on a clean clone of commit 2cc510b, whose conversions each
+ran the model's block simulations beside them. That run had not ended when
+the figures were taken (doc/failures.rst 2.16), so the other
+transistor rows are those of the whole run of commit 1498c47 (64 minutes on
+eight cores), whose circuit is the same, and the controller's rows come from
+`signoff sim` of their benches on the code of 2cc510b. Every bench that
+holds the core simulates the extraction of its eight drawn leaves (op-amp,
+leg, reset switches, capacitor pair, sense networks, divider, start-up
+timer and comparator) and the schematics of the blocks outside the core.
+Those figures are marked extracted. Counts are count errors against
+32(1 + skew/tau), with tau from the macro's own paths in the same run.
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
@@ -75,11 +79,22 @@ in the same run.
 | startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.60 | met |
 | leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.50 fC | met |
 | leg_pulse_min (own row) | at least 200 ps | all | tt 353, ss_cold 591, ff_hot 238 | met |
-| model_agreement | within 1 count | tt | no model yet | pending |
-| logic_bench, logic_reset, flow rows | | | not built yet | pending |
+| model_agreement | within 1 count | tt, five skews | count_gap 0 at every skew (model 6, 19, 32, 45, 58) | met |
+| circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt -0.05 and -0.11, ss_cold -0.01 and -0.10, ff_hot +0.01 and -0.18 (model) | met |
+| model_zero (own row) | 31 to 33 | all | 32 at every corner (model) | met |
+| model_inl (stretch) | at most 0.5 count | all | tt 0.028, ss_cold 0.084, ff_hot 0.042 (model) | met |
+| logic_bench | 0 failures | one | 0 over 44,292 clock edges | met |
+| logic_reset | 0 unknown outputs | one | 0 | met |
+| flow_violations | 0 | slow and fast | 0 (density rules left to chip assembly) | met |
+| flow_setup, flow_hold | at least 0 ns | slow and fast | 8.620 ns setup (slow), 0.111 ns hold (fast) | met |
+| flow_derate | at least 5 % | slow and fast | 5 % | met |
 
 The planted circuit fault bias_clamp_phase (tests/faults) was caught by
-startup_settle at 3.10 us. Over the same run tau read 969 to 974 ps at tt,
+startup_settle at 3.10 us in the run of 1498c47. The detector fault
+pfd_up_stage moved the model's count at zero skew to 35 (`signoff sim` of
+model_inl at tt on a patched copy), so model_zero catches it, and the
+controller fault ctrl_settle_short gave 24,180 logic bench failures on a
+patched copy. Over the same run tau read 969 to 974 ps at tt,
 982 to 988 ps at ss_cold and 938 to 942 ps at ff_hot, the lowest integrator
 output was 0.166 V (ss_cold, zero skew), and the counts at plus and minus
 0.8 ns were 6 and 58 at tt, 7 and 57 at ss_cold and 5 and 58 at ff_hot.
