@@ -6,7 +6,8 @@ two repeating 10 MHz edges, clk1 and clk2, over plus and minus 0.9 ns at
 tau/32 (about 31 ps) a count, draws about 110 uA from avdd while converting
 and a fraction of a microampere in power-down. Firmware raises start, waits for
 ready, reads count[6:0] and drops start, after which the macro powers itself
-down.
+down. The datasheet, with the wake-up procedure, the transfer function and
+the model, is doc/datasheet.rst.
 
 Its defining technique is the pseudo-differential resistor charge pump. Up
 and down pulses switch rppd resistors from avdd into the virtual grounds of
