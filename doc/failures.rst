@@ -366,17 +366,19 @@ that favours the next toggle. The model's count_gap is printed at ss_cold
 and ff_hot and gates nothing, and the circuit share stays within 0.2 count
 at every corner.
 
-The outputs of the CI run of 2cc510b at +0.8 ns were read 95 ns after each
-counted edge. The difference outB - outA moves by 2.57 mV in a clock with
-dout at 0 and by -0.28 mV with dout at 1 at tt (ss_cold 1.98 and -0.21,
-ff_hot 3.76 and -0.32 mV), where the model's blocks give 4.16 and -0.41 mV
-(ss_cold 3.09 and -0.32, ff_hot 5.74 and -0.47 mV). Both steps read about
-0.62 to 0.67 of the model's. A common scale does not move the count, but
-it scales the comparator's offset and dead band against the step, so the
-model's offset share is about a third too small, and the ratio of the two
-steps (0.110 against 0.097 at tt) differs too. The cause is not found yet.
-The leg bench takes its capacitance from its own 4 pF and its own op-amp
-loading, not from the core's capacitor pair and wiring.
+The outputs of the CI run of 2cc510b at +0.8 ns were read 70 ns after each
+counted edge, inside the strobe. Both outputs rise about 20 mV in a clock
+as the legs' dumps lift vcm and fall again when the strobe ends, so the
+difference must be read at one time in each clock. It moves by 4.67 mV in a
+clock with dout at 0 and by -0.455 mV with dout at 1 at tt, where the
+model's blocks give 4.16 and -0.405 mV. The ratio of the two steps, which
+sets the count, reads 0.0975 against the model's 0.0973 at tt, but 0.1089
+against 0.1043 at ss_cold and 0.0860 against 0.0825 at ff_hot. The loop
+there takes about 4 % more down charge for each up charge than the blocks
+give, worth -0.2 count at +0.8 ns, which is about the part of the ff_hot
+error that the model misses. The pattern-dependent tau above is the likely
+cause, and the path block at equal duty and alternating select does not
+see it.
 
 2. Benches
 ==========
