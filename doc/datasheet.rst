@@ -309,7 +309,7 @@ the circuit's -0.095 count moves the count from 58 to 57, an error of
 -1.07. At ff_hot and +0.8 ns the model counts 59 and the transistors 58,
 an error of -1.31. There the integrators take about 4 % more down charge
 for each up charge than the block simulations give, worth about -0.2
-count, which the model does not yet carry (section 6's last paragraph).
+count, which the model does not yet carry (see the end of this section).
 
 The model's INL over plus and minus 0.9 ns, taken at the code transitions
 against the line through the first and last, is 0.028, 0.084 and 0.042
