@@ -605,9 +605,10 @@ run of 1498c47, which took 64 minutes, with only the model's block
 simulations added beside each conversion. On this machine (eight cores
 sharing 8 MiB of last-level cache) each conversion took 29 to 35 minutes
 with eight runs sharing the cores, against 12 to 14 minutes in the run of
-1498c47, and the offset samples about 9 minutes each. After 80 minutes the
-conversions and the first 15 offset samples had ended and the swap bench,
-the wake runs and the shorter benches had not, so the whole run needs about
-twice the 64 minutes, beyond CI's 120. The block simulations take about a
-tenth of the run's core time. The fix lies in the conversion's cost
+1498c47, and each offset sample about 9 minutes. The wake runs, each about
+two conversions long, started only after 87 minutes, behind the 11
+conversions, the swap bench and the 20 offset samples, so the whole run
+needs well over CI's 120 minutes on this machine. It had not ended when
+these figures were recorded. The block simulations take about a tenth of
+the run's core time. The fix lies in the conversion's cost
 (conversion_time in signoff/pending).
