@@ -314,7 +314,7 @@ count, which the model does not yet carry (see the end of this section).
 The model's INL over plus and minus 0.9 ns, taken at the code transitions
 against the line through the first and last, is 0.028, 0.084 and 0.042
 count at tt, ss_cold and ff_hot against the 0.5 count stretch bound
-(`signoff sim` of the model_inl bench on the code of 2cc510b). Its count at
+(model_inl bench, CI run of 2cc510b). Its count at
 zero skew is 32 at every corner. The figure shows the INL at each code.
 
 .. image:: model_inl.png
@@ -365,8 +365,8 @@ to 64, fixed and seeded dout patterns, an abort after every clock, start
 held through ready, restarts before ready falls and rst_n at 28 points,
 and reads 0 mismatches over 44,292 compared clock edges in 256 cases. A
 reset test starts three controllers from unknown state and finds no
-unknown output after reset (`signoff sim` of the logic and logic_reset
-benches on the code of 2cc510b). Two behaviours are worth noting
+unknown output after reset (logic and logic_reset benches, CI run of
+2cc510b). Two behaviours are worth noting
 for firmware. A start pulse that spans exactly one rising edge of clk1
 releases power-down for one clock and powers down again. A pulse on rst_n
 while start is held starts a new conversion.
