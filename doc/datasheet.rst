@@ -373,8 +373,8 @@ while start is held starts a new conversion.
 
 The stock OpenROAD flow places and routes the controller at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 %
-derate. The results are listed in the following table (`signoff sim` of
-the flow bench on the code of 2cc510b).
+derate. The results are listed in the following table (flow bench, CI run
+of 2cc510b).
 
 .. list-table::
    :header-rows: 1

@@ -55,11 +55,10 @@ The table lists the figures of the sign-off runs of this design. The
 conversion rows, the model's rows and the converting supply current come
 from `.ci/run` on a clean clone of commit 2cc510b, whose conversions each
 ran the model's block simulations beside them, and so do model_inl,
-model_zero, logic_bench, logic_reset and opamp_pm. That run had not ended
-when the figures were taken (doc/failures.rst 2.16), so the other
-transistor rows are those of the whole run of commit 1498c47 (64 minutes on
-eight cores), whose circuit is the same, and the flow rows come from
-`signoff sim` of the flow bench on the code of 2cc510b. Every bench that
+model_zero, logic_bench, logic_reset, the flow rows and opamp_pm. That run
+had not ended when the figures were taken (doc/failures.rst 2.16), so the
+other transistor rows are those of the whole run of commit 1498c47 (64
+minutes on eight cores), whose circuit is the same. Every bench that
 holds the core simulates the extraction of its eight drawn leaves (op-amp,
 leg, reset switches, capacitor pair, sense networks, divider, start-up
 timer and comparator) and the schematics of the blocks outside the core.
