@@ -159,13 +159,10 @@ def model_inl(corners, models, path):
     for corner in corners:
         parameters, recorded = models[corner]
 
-        # deviations as in model.inl
         inl, edges = model.inl(parameters)
         if abs(inl - recorded["inl_count"]) > INL_MATCH:
             raise PlotError(f"{corner}: the model's INL is now {inl:.6g} count where the run recorded {recorded['inl_count']:.6g}")
-        step = (edges[-1] - edges[0]) / (len(edges) - 1)
-        line = edges[0] + step * numpy.arange(len(edges))
-        deviation = (edges - line) / step
+        deviation = model.deviations(edges)
         codes = model.count(parameters, -model.INL_SPAN) + numpy.arange(len(edges))
 
         axes.plot(codes, deviation, "o-", color=CORNERS[corner], markersize=3, linewidth=0.8,

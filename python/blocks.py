@@ -24,6 +24,8 @@ class BlockError(Exception):
 # Block decks
 # ----------------------------------------------------------------------------
 
+LEG_WIDTHS = (200, 300, 400, 500, 1000, 1500, 2000, 2500)     # ps
+
 # The path bench runs only its equal-duty clocks 2 to 5 here, with steps
 # capped at 1 ns.
 BLOCKS = {
@@ -32,9 +34,8 @@ BLOCKS = {
     "overlap":    ("benches/overlap.sp",    [],
                    ["up_ps", "dn_ps"]),
     "leg":        ("benches/leg.sp",        [],
-                   ["charge_200ps_fc", "charge_300ps_fc", "charge_400ps_fc", "charge_500ps_fc", "charge_1000ps_fc", "charge_1500ps_fc",
-                    "charge_2000ps_fc", "charge_2500ps_fc", "leg_idle_na", "out_step_mv",
-                    "late_idle_na", "out_fall_mv", "supply", "common"]),
+                   [f"charge_{width}ps_fc" for width in LEG_WIDTHS] +
+                   ["leg_idle_na", "out_step_mv", "late_idle_na", "out_fall_mv", "supply", "common"]),
     "opamp_gain": ("benches/opamp_gain.sp", [],
                    ["gain_db"]),
     "comparator": ("benches/comparator.sp", [],
@@ -42,9 +43,6 @@ BLOCKS = {
     "noise":      ("benches/noise.sp",      [],
                    ["noise_sense_uv", "resistor_noise_ratio"]),
 }
-
-LEG_WIDTHS = (200, 300, 400, 500, 1000, 1500, 2000, 2500)     # ps
-
 
 def netlist_cells(netlist):
     return {match.group(1).lower() for line in Path(netlist).read_text().splitlines()
@@ -55,8 +53,9 @@ def expand(lines, folder, cells, seen=()):
     """The lines with their includes resolved against folder.
 
     An included file whose subcircuits all come from the netlist is left out,
-    as signoff leaves out a plain deck's own copies of its cells. Files of
-    several subcircuits are opened, the kit's and others are kept as includes.
+    as signoff leaves out a plain deck's own copies of its cells. The benches'
+    blocks.spice is opened in place, and every other file is kept as an
+    include by its absolute path.
     """
     result = []
     for line in lines:
@@ -103,8 +102,8 @@ def start(deck, folder, defines=(), log="run.log"):
     for define in defines:
         command += ["-D", define]
     command.append(Path(deck).name)
-    output = open(Path(folder) / log, "w")
-    return subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with open(Path(folder) / log, "w") as output:
+        return subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
 
 
 def figures(log):
@@ -126,6 +125,13 @@ def run(name, header, netlist, folder):
     found = figures(place / "run.log")
     if status != 0:
         raise BlockError(f"block {name}: ngspice exited {status}, see {place / 'run.log'}")
+
+    # ngspice can go on after an error in a control block, and the decks
+    # print their own failed checks as errors, so any such line voids the run.
+    errors = [line for line in (place / "run.log").read_text(errors="replace").splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise BlockError(f"block {name}: {errors[0].strip()}, see {place / 'run.log'}")
     missing = [figure for figure in needed if figure not in found]
     if missing:
         raise BlockError(f"block {name}: no {', '.join(missing)} in {place / 'run.log'}")

@@ -253,10 +253,14 @@ def inl(parameters, span=INL_SPAN):
         raise ModelError(f"counts {first} to {last} over plus and minus {span * 1e9:g} ns")
     codes = range(first, last)
     edges = numpy.array([transition(parameters, code, -span, span) for code in codes])
+    return float(numpy.max(numpy.abs(deviations(edges)))), edges
+
+
+def deviations(edges):
+    """Each transition's distance from the line through the first and last, in codes."""
     step = (edges[-1] - edges[0]) / (len(edges) - 1)
     line = edges[0] + step * numpy.arange(len(edges))
-    deviation = (edges - line) / step
-    return float(numpy.max(numpy.abs(deviation))), edges
+    return (edges - line) / step
 
 
 # ----------------------------------------------------------------------------
