@@ -58,15 +58,15 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .save v(xdut.xcore.outa) v(xdut.xcore.outb)
 
 * Any XSPICE device makes ngspice cut the truncation tolerance trtol from 7
-* to 1 for the whole circuit. The trapezoidal rule still rang on the latches
-* between edges, and at trtol 2 a detector flip-flop set with no input edge,
-* so the integration is gear. Gear needs trtol 0.5 to hold the pulse widths,
-* and tau then reads within 0.5 % of a trapezoidal run at reltol 1e-4. Steps
-* of 10 ns stopped inside a strobe with a time step too small, so they are
-* capped at 1 ns.
-.options method=gear reltol=1e-3 trtol=0.5
+* to 1 for the whole circuit, unless xtrtol sets it. The run keeps the path
+* bench's reltol 1e-4 and trtol 7 with the trapezoidal rule, which took a
+* 2 us cut in 171 s against 237 s for gear at reltol 1e-3 and trtol 0.5.
+* The 1 TOhm shunt on every node ends a time step too small at iref, as in
+* the offset bench, and leaks 1 pA a volt.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
+set xtrtol=7
 tran 1n 8.25u 0 1n
 let i_avdd = i(vavdd)
 let clk1a = v(xdut.clk1a)

@@ -108,24 +108,26 @@ XW19 decision 0 cparasitic c=8f
 * nor a read at the first pulse, 50 ns after the reset ends, gives the charge.
 * The read times follow from first and release.
 
-* The sixteen clocks at zero skew come first and the sixteen at the known
-* skew follow in the same run. Both outputs fall about 2 mV less in the
-* first window, which still holds their rise out of reset, so each side's
-* response carries that common step and the net charge does not.
+* The sixteen clocks at zero skew come first and eight at the known skew
+* follow in the same run. The known window only scales the offset, so it is
+* half as long and its charge counts twice, which takes 0.8 us off every
+* sample. Both outputs fall about 2 mV less in the first window, which still
+* holds their rise out of reset, so each side's response carries that common
+* step and the net charge does not.
 .control
-tran 1n 5.156u 0 1n
+tran 1n 4.356u 0 1n
 let across_a = v(xcore.inma) - v(xcore.outa)
 let across_b = v(xcore.inmb) - v(xcore.outb)
 meas tran a_start find across_a at=1955n
 meas tran b_start find across_b at=1955n
 meas tran a_turn  find across_a at=3555n
 meas tran b_turn  find across_b at=3555n
-meas tran a_stop  find across_a at=5155n
-meas tran b_stop  find across_b at=5155n
+meas tran a_stop  find across_a at=4355n
+meas tran b_stop  find across_b at=4355n
 let charge_a_zero  = a_turn - a_start
 let charge_b_zero  = b_turn - b_start
-let charge_a_known = a_stop - a_turn
-let charge_b_known = b_stop - b_turn
+let charge_a_known = 2 * (a_stop - a_turn)
+let charge_b_known = 2 * (b_stop - b_turn)
 
 * Each side's response to the known skew, 200 ps, is printed, so that a
 * side that has lost it shows at once.

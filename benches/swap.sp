@@ -61,10 +61,11 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .save v(clk1) v(clk2) v(pd_in) v(rst_in) v(ready) v(dout)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6)
 
-* Integration, tolerance and step cap are those of the conversion bench.
-.options method=gear reltol=1e-3 trtol=0.5
+* Integration, tolerances and step cap are those of the conversion bench.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
+set xtrtol=7
 tran 1n 17.05u 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -612,3 +612,74 @@ needs well over CI's 120 minutes on this machine. It had not ended when
 these figures were recorded. The block simulations take about a tenth of
 the run's core time. The fix lies in the conversion's cost
 (conversion_time in signoff/pending).
+
+2.17 Conversion settings and offset window for CI time
+------------------------------------------------------
+
+The CI run of 2cc510b did not end inside CI's 120 minutes. On this machine
+one conversion at +0.8 ns at tt took 22 minutes alone (gear, reltol 1e-3,
+trtol 0.5, 1 ns cap), and the files of that run show each conversion at
+33 to 41 minutes while eight conversions and their block simulations
+shared the eight cores. A profile of a 0.6 us cut put 54 % of the time in
+the PSP model and 16 % in its maths calls, so the cost is PSP evaluations,
+527 transistors times the Newton iterations. Eight copies of that cut run
+at once took 1.3 times as long each as one alone, so eight runs at a time
+is still the fastest use of the machine.
+
+A 2 us cut of the conversion at tt was run with each setting below, with
+ngspice's own counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time
+     - Accepted points
+     - Rejected points
+     - Iterations
+   * - gear, reltol 1e-3, trtol 0.5, 1 ns cap (before)
+     - 237 s
+     - 9,412
+     - 2,805
+     - 39,352
+   * - gear, reltol 1e-4, trtol 7, 1 ns cap
+     - 209 s
+     - 8,634
+     - 2,567
+     - 38,892
+   * - trapezoidal, reltol 1e-4, trtol 7, 1 ns cap (taken)
+     - 171 s
+     - 6,815
+     - 1,885
+     - 30,961
+   * - trapezoidal, reltol 1e-4, trtol 7, 5 ns cap
+     - 164 s
+     - 5,552
+     - 1,889
+     - 27,881
+
+ngspice sets trtol to 1 wherever an XSPICE device is present, and only
+'set xtrtol' lifts that. The conversion, swap, wake and powerdown benches
+now run the trapezoidal rule at reltol 1e-4 and trtol 7, the tolerance of
+the path bench, with the offset bench's 1 TOhm shunt. At reltol 1e-4 the
+trapezoidal rule did not ring on the latches, as it did at 1e-3 (2.6). At
+tt the whole conversions counted 6 and 58 at minus and plus 0.8 ns, as
+before, with tau 973.7 and 969.5 ps against 972.1 ps from the path bench,
+each in about 20.5 minutes with twelve runs sharing the cores. At +0.8 ns
+the 83 dout bits matched the earlier settings' bit for bit, the two
+outputs read 2 ns before each clk1 edge differed by at most 0.73 mV, and
+dout changed only inside the strobe, 66 to 69 ns into the clock.
+Beside them, the same deck at reltol 1e-5 (make sweep-tolerance, 46
+minutes each) also counted 6 and 58, with tau 974.9 and 971.3 ps, 0.12 and
+0.19 % above the CI settings' figures. Its dout bits at +0.8 ns held the
+same ones, two of them one clock apart.
+
+The offset bench's known-skew window was cut from sixteen clocks to eight,
+its charge counted twice, which takes 0.8 us off each of the 20 samples.
+Samples 1 to 8 read within 0.3 ps of the CI run of 2cc510b (sample 1
+-23.91 against -23.83 ps, sample 6 13.52 against 13.79 ps).
+
+A schedule of the CI run's benches in the order signoff starts them, with
+the times seen on this machine, put the run of 2cc510b at about 165
+minutes and the run with these changes at about 115, still over the 80
+minutes allowed. conversion_time stays pending.

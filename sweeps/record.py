@@ -21,8 +21,8 @@ RUNS      = ROOT / "build" / "sweeps"
 TIGHT     = "build/sweeps/tolerance.toml"
 
 # The conversion deck's own tolerance line, and the one ten times tighter
-CI_OPTIONS    = ".options method=gear reltol=1e-3 trtol=0.5"
-TIGHT_OPTIONS = ".options method=gear reltol=1e-4 trtol=0.5"
+CI_OPTIONS    = ".options method=trap reltol=1e-4 rshunt=1e12"
+TIGHT_OPTIONS = ".options method=trap reltol=1e-5 rshunt=1e12"
 
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
 CROSSED   = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives"]
@@ -105,7 +105,7 @@ def conversion_cells():
 
 
 def write_tight():
-    """A copy of the conversion deck with reltol 1e-4, and a configuration that adds it."""
+    """A copy of the conversion deck with reltol 1e-5, and a configuration that adds it."""
     deck = (ROOT / "benches" / "conversion.sp").read_text()
     if deck.count(CI_OPTIONS) != 1:
         raise SystemExit("benches/conversion.sp: the tolerance line is not the expected one")
@@ -115,7 +115,7 @@ def write_tight():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "conversion.sp").write_text(deck)
     (ROOT / TIGHT).write_text(
-        "# Written by sweeps/record.py: the conversion bench at reltol 1e-4\n"
+        "# Written by sweeps/record.py: the conversion bench at reltol 1e-5\n"
         'include = "signoff/ocast.toml"\n\n'
         "[[bench]]\n"
         'name    = "conversion_tight"\n'
