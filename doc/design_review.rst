@@ -158,9 +158,10 @@ benches on the drawn leaves, the others from the schematic.
        the trapezoidal rule then rang on the latches between edges; the
        flip was numerical, since the detector is fully static. The deck
        first ran gear with trtol 0.5 and a 1 ns cap, and now runs the
-       trapezoidal rule at reltol 1e-4 with trtol 7 (set xtrtol), which
-       took a 2 us cut in 171 s against 237 s for the gear settings on
-       this machine (doc/failures.rst 2.17).
+       trapezoidal rule at reltol 1e-4 with trtol 15 (set xtrtol). A 2 us
+       cut took 171 s at trtol 7 against 237 s for the gear settings
+       (doc/failures.rst 2.17), and whole conversions at trtol 15 took
+       0.80 times as long as at trtol 7 side by side (2.18).
      - conversion bench; conversion_time stays pending
    * - R13
      - The replica read tau 3 % under the path bench, worth 0.4 count at
@@ -170,11 +171,11 @@ benches on the drawn leaves, the others from the schematic.
        the path bench's heavier load on the delayed node. The path cells
        in the conversions read tau within 0.5 % of the path bench at tt,
        ss_cold and ff_hot. The conversion now runs at the path bench's
-       reltol 1e-4. At tt the drawn core
-       counted 6 and 58 at minus and plus 0.8 ns both at reltol 1e-4 and
-       at 1e-5, with tau 0.2 % apart (sweeps/results.md).
+       reltol 1e-4, with trtol 15. At tt the drawn core
+       counted 6 and 58 at minus and plus 0.8 ns both there and at
+       reltol 1e-5 with trtol 7 (sweeps/results.md).
      - conversion bench; path bench; `make sweep-tolerance` records
-       plus and minus 0.8 ns at reltol 1e-4 and 1e-5
+       plus and minus 0.8 ns at the CI settings and at reltol 1e-5
    * - R14
      - The offset bench ended reset 555 ns after the supply ramp, with vcm
        and the outputs still moving.

@@ -626,8 +626,8 @@ the PSP model and 16 % in its maths calls, so the cost is PSP evaluations,
 at once took 1.3 times as long each as one alone, so eight runs at a time
 is still the fastest use of the machine.
 
-A 2 us cut of the conversion at tt was run with each setting below, with
-ngspice's own counts.
+A 2 us cut of the conversion at tt was run with each setting below, each
+beside one other run, with ngspice's own counts.
 
 .. list-table::
    :header-rows: 1
@@ -683,3 +683,101 @@ A schedule of the CI run's benches in the order signoff starts them, with
 the times seen on this machine, put the run of 2cc510b at about 165
 minutes and the run with these changes at about 115, still over the 80
 minutes allowed. conversion_time stays pending.
+
+2.18 Truncation tolerance of the conversion
+-------------------------------------------
+
+Once the matrix solve took about 4 s of a 284 s run, the time went into
+device loads at every Newton iteration, and the steps rejected for their
+truncation error cost about a quarter of the points. A 3 us cut of the
+conversion at tt and +0.8 ns was run with each setting below, five runs
+side by side on the machine of 2.17, with ngspice's own counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trapezoidal, reltol 1e-4, 1 TOhm shunt)
+     - Time
+     - Iterations
+     - Accepted points
+     - Rejected points
+   * - trtol 7, 1 ns cap (2.17)
+     - 283.6 s
+     - 55,384
+     - 11,680
+     - 3,517
+   * - trtol 7, 1 ns cap, KLU
+     - 278.6 s
+     - 55,353
+     -
+     -
+   * - trtol 7, 1 ns cap, abstol 1e-10, vntol 1e-5
+     - 277.3 s
+     - 53,663
+     -
+     -
+   * - trtol 7, 5 ns cap
+     - 266.0 s
+     - 51,680
+     - 9,973
+     - 3,593
+   * - trtol 15, 1 ns cap
+     - 225.4 s
+     - 44,181
+     - 9,264
+     - 2,368
+   * - trtol 30, 1 ns cap
+     - 184.7 s
+     - 36,715
+     - 7,604
+     - 1,718
+   * - gear maxord 2, trtol 15, 1 ns cap
+     - 272.5 s
+     - 56,702
+     -
+     -
+
+Whole conversions at tt at plus and minus 0.8 ns were then run on the
+present machine (one AMD EPYC, 32 MiB of last-level cache, eight cores),
+six runs side by side. The table gives each setting's count and tau
+against the path bench's 972.1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Counts at -0.8 and +0.8 ns
+     - Tau (ps)
+     - Time
+     - Points
+   * - trtol 7 (2.17)
+     - 6 and 58
+     - 973.7 and 969.5
+     - 707 and 723 s
+     - 37,123 and 37,323
+   * - trtol 15 (taken)
+     - 6 and 58
+     - 970.3 and 969.1
+     - 579 and 567 s
+     - 29,026 and 28,973
+   * - trtol 30
+     - 42 and no count
+     - 969.5 at -0.8 ns
+     - 359 and 364 s
+     - 22,869 and 23,141
+
+At trtol 30 both conversions failed. At -0.8 ns an output fell to -13 mV
+and the loop counted 42, and at +0.8 ns dout was 1 on 63 of the 64
+counted clocks. Their waveforms were not read, so the setting was dropped
+with its cause unknown. The waveforms of trtol 15 were read against those
+of trtol 7. At -0.8 ns the 83 dout bits matched and the two outputs read
+2 ns before each clk1 edge differed by at most 0.89 mV. At +0.8 ns the
+outputs differed by at most 0.66 mV up to clock 72, where one pair of bits
+came one clock apart (clocks 72 and 73), as at reltol 1e-5 in 2.17, and
+3.9 mV after it. At trtol 15 the counts held and tau stayed within
+0.31 % of the path bench, inside the 0.5 % of R13. The conversion, swap,
+wake and powerdown benches now run at trtol 15, 1.25 times as fast as at
+trtol 7 side by side. The offset bench keeps trtol 7, since its sample 1
+read -24.23 ps at trtol 15 and -26.74 ps at trtol 30 against -23.91 ps, on
+a row 3.3 ps inside its limit. `make sweep-tolerance` now runs the tight
+deck at reltol 1e-5 and trtol 7.

@@ -20,9 +20,12 @@ CROSSINGS = "sweeps/crossings.toml"
 RUNS      = ROOT / "build" / "sweeps"
 TIGHT     = "build/sweeps/tolerance.toml"
 
-# The conversion deck's own tolerance line, and the one ten times tighter
-CI_OPTIONS    = ".options method=trap reltol=1e-4 rshunt=1e12"
-TIGHT_OPTIONS = ".options method=trap reltol=1e-5 rshunt=1e12"
+# The conversion deck's own tolerance lines, and the ones ten times tighter
+# in reltol and half in trtol
+CI_OPTIONS       = ".options method=trap reltol=1e-4 rshunt=1e12"
+TIGHT_OPTIONS    = ".options method=trap reltol=1e-5 rshunt=1e12"
+CI_TRUNCATION    = "set xtrtol=15"
+TIGHT_TRUNCATION = "set xtrtol=7"
 
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
 CROSSED   = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives"]
@@ -107,15 +110,16 @@ def conversion_cells():
 def write_tight():
     """A copy of the conversion deck with reltol 1e-5, and a configuration that adds it."""
     deck = (ROOT / "benches" / "conversion.sp").read_text()
-    if deck.count(CI_OPTIONS) != 1:
-        raise SystemExit("benches/conversion.sp: the tolerance line is not the expected one")
+    if deck.count(CI_OPTIONS) != 1 or deck.count(CI_TRUNCATION) != 1:
+        raise SystemExit("benches/conversion.sp: the tolerance lines are not the expected ones")
     deck = deck.replace(CI_OPTIONS, TIGHT_OPTIONS)
+    deck = deck.replace(CI_TRUNCATION, TIGHT_TRUNCATION)
     deck = deck.replace(".include blocks.spice", ".include ../../../benches/blocks.spice")
     folder = RUNS / "tolerance"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "conversion.sp").write_text(deck)
     (ROOT / TIGHT).write_text(
-        "# Written by sweeps/record.py: the conversion bench at reltol 1e-5\n"
+        "# Written by sweeps/record.py: the conversion bench at reltol 1e-5 and trtol 7\n"
         'include = "signoff/ocast.toml"\n\n'
         "[[bench]]\n"
         'name    = "conversion_tight"\n'
