@@ -72,8 +72,8 @@ Made by `python3 sweeps/record.py tolerance`, which runs each command below.
 
 | Case | Figures | Rows | Status | Command |
 |---|---|---|---|---|
-| conversion tt skew=-0.8n | count 6; ideal_count 5.704; count_error 0.2958; tau_ps 973.7; out_min_v 0.2572 | row count_typical, met on the schematic: 0.2958 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row count_corners, met on the schematic: 0.2958 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row supply_current, met on the schematic: 111.475 uA (at most 130) at tt skew=-0.8n; row model_agreement, met on the schematic: 0 count (at least -1, at most 1) at tt skew=-0.8n; row circuit_share, met on the schematic: -0.05 count (at least -0.6, at most 0.6) at tt skew=-0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_000 --at skew=-0.8n --samples 0` |
+| conversion tt skew=-0.8n | count 6; ideal_count 5.599; count_error 0.401; tau_ps 970.3; out_min_v 0.2569 | row count_typical, met on the schematic: 0.401003 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row count_corners, met on the schematic: 0.401003 count (at least -1.5, at most 1.5) at tt skew=-0.8n; row supply_current, met on the schematic: 111.503 uA (at most 130) at tt skew=-0.8n; row model_agreement, met on the schematic: 0 count (at least -1, at most 1) at tt skew=-0.8n; row circuit_share, met on the schematic: -0.05 count (at least -0.6, at most 0.6) at tt skew=-0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_000 --at skew=-0.8n --samples 0` |
 | conversion_tight tt skew=-0.8n | count 6; ideal_count 5.743; count_error 0.2573; tau_ps 974.9; out_min_v 0.2573 | none | ran | `signoff sim build/sweeps/tolerance.toml conversion_tight --corner tt --out build/sweeps/tolerance_001 --at skew=-0.8n --samples 0` |
-| conversion tt skew=0.8n | count 58; ideal_count 58.41; count_error -0.4092; tau_ps 969.5; out_min_v 0.2581 | row count_typical, met on the schematic: -0.409193 count (at least -1.5, at most 1.5) at tt skew=0.8n; row count_corners, met on the schematic: -0.409193 count (at least -1.5, at most 1.5) at tt skew=0.8n; row supply_current, met on the schematic: 111.444 uA (at most 130) at tt skew=0.8n; row model_agreement, met on the schematic: 0 count (at least -1, at most 1) at tt skew=0.8n; row circuit_share, met on the schematic: -0.11 count (at least -0.6, at most 0.6) at tt skew=0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_002 --at skew=0.8n --samples 0` |
+| conversion tt skew=0.8n | count 58; ideal_count 58.43; count_error -0.4324; tau_ps 969.1; out_min_v 0.2576 | row count_typical, met on the schematic: -0.432357 count (at least -1.5, at most 1.5) at tt skew=0.8n; row count_corners, met on the schematic: -0.432357 count (at least -1.5, at most 1.5) at tt skew=0.8n; row supply_current, met on the schematic: 111.468 uA (at most 130) at tt skew=0.8n; row model_agreement, met on the schematic: 0 count (at least -1, at most 1) at tt skew=0.8n; row circuit_share, met on the schematic: -0.11 count (at least -0.6, at most 0.6) at tt skew=0.8n | ran | `signoff sim signoff/ocast.toml conversion --corner tt --out build/sweeps/tolerance_002 --at skew=0.8n --samples 0` |
 | conversion_tight tt skew=0.8n | count 58; ideal_count 58.35; count_error -0.3542; tau_ps 971.3; out_min_v 0.259 | none | ran | `signoff sim build/sweeps/tolerance.toml conversion_tight --corner tt --out build/sweeps/tolerance_003 --at skew=0.8n --samples 0` |
 
