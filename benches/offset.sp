@@ -98,7 +98,11 @@ XW19 decision 0 cparasitic c=8f
 * otherwise stopped at 672 ns with a time step too small at iref. It draws
 * under 1 pA from the virtual grounds, about 0.6 fC over the sixteen clocks,
 * and equally on both sides.
-.options method=trap reltol=1e-4 rshunt=1e12
+
+* trtol 15, the conversion bench's, read samples 1 and 11 within 0.7 ps of
+* trtol 7 in five sixths of the time. Keep the 1 ns cap, since at 5 ns
+* sample 11 stopped at 2.31 us with a time step too small at pd.
+.options method=trap reltol=1e-4 trtol=15 rshunt=1e12
 
 * Each integrator's charge is read as the voltage across its capacitor, 45 ns
 * after the first, the seventeenth and the thirty-third pulse and just before
