@@ -104,7 +104,7 @@ of clk1 (100 ns at 10 MHz).
      - 200 to 300 ns
 
 Release to ready reads 7.96 us at tt, ss_cold and ff_hot on transistors
-(wake bench, row wake_ready, CI run of 1498c47), against 8.5 us.
+(wake bench, row wake_ready, CI run of 5d147b7), against 8.5 us.
 
 3.2 Wake-up procedure
 ---------------------
@@ -142,17 +142,14 @@ count at skew 0.8 tau and mirrored at -0.8 tau. The rest of the error is
 the circuit's own share, which the model splits into its terms (section 6).
 The figure shows the count error against skew from the model at each
 corner, with the transistor conversions as markers. doc/plots.py drew it
-from the conversions of the CI run of 2cc510b and `signoff sim` runs of the
-model_inl bench on the same code.
+from the conversions and the model_inl runs of the CI run of 5d147b7.
 
 .. image:: count_skew.png
 
 5. Electrical characteristics
 =============================
 
-The count errors, the model's figures and the converting supply current
-come from the CI run of 2cc510b, and the other figures from the CI run of
-1498c47, whose circuit is the same. The core
+Every figure in this section comes from the CI run of 5d147b7. The core
 (both integrators with their legs and reset switches, the divider and the
 comparator) is simulated from its extracted layout, and the other blocks
 from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -169,17 +166,17 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - Origin
    * - Count error, plus and minus 0.8 ns and zero
      - tt
-     - +0.32, 0.00, -0.42 count
+     - +0.40, 0.00, -0.43 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ss_cold
-     - +0.92, 0.00, -1.07 count
+     - +0.86, 0.00, -1.04 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ff_hot
-     - +0.21, 0.00, -1.31 count
+     - +0.20, 0.00, -1.27 count
      - within 1.5
      - extracted
    * - Model count minus transistor count, five typical skews
@@ -194,7 +191,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - model
    * - Analog supply current, converting
      - tt, 10 MHz, zero skew
-     - 111.5 uA
+     - 111.6 uA
      - at most 130 uA
      - extracted
    * - Analog supply current, power-down
@@ -220,7 +217,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 
 The figure shows the avdd current of one conversion at tt and zero skew,
 averaged over each clock, through power-down, reset and counting
-(doc/plots.py, CI run of 2cc510b, extracted core).
+(doc/plots.py, CI run of 5d147b7, extracted core).
 
 .. image:: supply_current.png
 
@@ -246,7 +243,7 @@ prints the model's count, its gap to the transistors, and each circuit
 term's share of the count error. A share is the model's mean count over
 one code width of skew with every term, less the same mean without that
 term, so it is a continuous figure. The shares at plus 0.8 ns are listed
-in the following table, in counts (CI run of 2cc510b, extracted core).
+in the following table, in counts (CI run of 5d147b7, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -306,15 +303,15 @@ transistors do, and the circuit share stays within 0.18 count at plus and
 minus 0.8 ns at every corner against the project's 0.6 count bound. At
 ss_cold and +0.8 ns the ideal loop sits 0.09 code above a transition, so
 the circuit's -0.095 count moves the count from 58 to 57, an error of
--1.07. At ff_hot and +0.8 ns the model counts 59 and the transistors 58,
-an error of -1.31. There the integrators take about 4 % more down charge
+-1.04. At ff_hot and +0.8 ns the model counts 59 and the transistors 58,
+an error of -1.27. There the integrators take about 4 % more down charge
 for each up charge than the block simulations give, worth about -0.2
 count, which the model does not yet carry (see the end of this section).
 
 The model's INL over plus and minus 0.9 ns, taken at the code transitions
 against the line through the first and last, is 0.028, 0.084 and 0.042
 count at tt, ss_cold and ff_hot against the 0.5 count stretch bound
-(model_inl bench, CI run of 2cc510b). Its count at
+(model_inl bench, CI run of 5d147b7). Its count at
 zero skew is 32 at every corner. The figure shows the INL at each code.
 
 .. image:: model_inl.png
@@ -325,7 +322,7 @@ no periodic noise analysis. The noise at one comparator input, integrated
 from 10 kHz to 1 GHz, reads 183, 148 and 219 uV rms at tt, ss_cold and
 ff_hot. Taken as independent on both inputs and referred through the leg's
 step, this is an input noise of about 110, 120 and 94 ps rms on each decision
-(CI run of 2cc510b), or 0.05 to 0.06 count on the conversion's end state.
+(CI run of 5d147b7), or 0.05 to 0.06 count on the conversion's end state.
 The estimate does not cancel vcm's share, which is common to both inputs.
 
 The model does not yet carry three effects seen in block simulations: the
@@ -340,9 +337,9 @@ one-count gaps at ss_cold (-0.8 ns) and ff_hot (+0.8 ns).
 
 The zero-skew offset is the skew at which the integrators' net charge over
 16 clocks is zero, with the bit alternating. Over 20 fixed-seed mismatch
-samples at tt it reads a mean of -2.1 ps and a sigma of 14.9 ps, so
-|mean| + 3 sigma is 46.8 ps against the 50 ps limit (offset bench, CI run of
-1498c47, extracted core). The samples lie between -29.3 and +19.2 ps. The
+samples at tt it reads a mean of -2.2 ps and a sigma of 14.6 ps, so
+|mean| + 3 sigma is 46.1 ps against the 50 ps limit (offset bench, CI run of
+5d147b7, extracted core). The samples lie between -29.2 and +18.3 ps. The
 macro has no trim.
 
 8. Layout
@@ -366,7 +363,7 @@ held through ready, restarts before ready falls and rst_n at 28 points,
 and reads 0 mismatches over 44,292 compared clock edges in 256 cases. A
 reset test starts three controllers from unknown state and finds no
 unknown output after reset (logic and logic_reset benches, CI run of
-2cc510b). Two behaviours are worth noting
+5d147b7). Two behaviours are worth noting
 for firmware. A start pulse that spans exactly one rising edge of clk1
 releases power-down for one clock and powers down again. A pulse on rst_n
 while start is held starts a new conversion.
@@ -374,7 +371,7 @@ while start is held starts a new conversion.
 The stock OpenROAD flow places and routes the controller at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 %
 derate. The results are listed in the following table (flow bench, CI run
-of 2cc510b).
+of 5d147b7).
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +401,6 @@ The delay cells' tau follows the clock duty, because each edge kicks the
 starving device's bias and the bias recovers over about 100 ns. With clk1
 at 40 % and clk2 at 60 % duty the two paths' tau differ by 34 to 54 ps at
 the three corners, which offsets the count by 16 times that gap over tau.
-The first count after release then errs by -1.68 count at ff_hot (wake
-bench, CI run of 1498c47), against 1.5. This row stands unmet in the
+The first count after release then errs by -1.65 count at ff_hot (wake
+bench, CI run of 5d147b7), against 1.5. This row stands unmet in the
 pending list until the delay cell is redesigned.

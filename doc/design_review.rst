@@ -161,7 +161,8 @@ benches on the drawn leaves, the others from the schematic.
        trapezoidal rule at reltol 1e-4 with trtol 15 (set xtrtol). A 2 us
        cut took 171 s at trtol 7 against 237 s for the gear settings
        (doc/failures.rst 2.17), and whole conversions at trtol 15 took
-       0.80 times as long as at trtol 7 side by side (2.18).
+       0.80 times as long as at trtol 7 side by side (2.18). A 5 ns cap
+       lost two counts at -0.8 ns and stays out (2.19).
      - conversion bench; conversion_time stays pending
    * - R13
      - The replica read tau 3 % under the path bench, worth 0.4 count at
@@ -217,7 +218,8 @@ benches on the drawn leaves, the others from the schematic.
        mostly the count's truncation, which reads on average half the
        ideal count's fraction low, with a fine error near 0.2 count. It
        was not reduced. On the drawn core a further count remains at
-       +0.8 ns at ss_cold and ff_hot (-1.07 and -1.31), not yet explained.
+       +0.8 ns at ss_cold and ff_hot (-1.04 and -1.27 in the CI run of
+       5d147b7), which doc/datasheet.rst section 6 takes apart by term.
      - opamp_pm on the extraction at every corner; count_corners
    * - R19
      - Accuracy and speed pulled apart: the eased tolerance alone took
@@ -292,7 +294,7 @@ specification and signoff's rules. Each case is listed with its outcome.
      - conversion bench (end_state, share_*, circuit_share)
    * - R25
      - Tau rests on the bias kick, so it follows the clock duty, and
-       wake_count reads -1.68 at ff_hot.
+       wake_count reads -1.65 at ff_hot (CI run of 5d147b7).
      - Serious
      - Open. The balanced cell with a driven dummy comes after the
        specification stands.

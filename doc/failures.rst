@@ -781,3 +781,52 @@ trtol 7 side by side. The offset bench keeps trtol 7, since its sample 1
 read -24.23 ps at trtol 15 and -26.74 ps at trtol 30 against -23.91 ps, on
 a row 3.3 ps inside its limit. `make sweep-tolerance` now runs the tight
 deck at reltol 1e-5 and trtol 7.
+
+2.19 Step cap and tolerances on a slower machine
+------------------------------------------------
+
+The CI run of f70fd4d did not end inside CI's 120 minutes. On the present
+machine (one AMD EPYC, eight cores sharing 8 MiB of last-level cache) one
+conversion at tt and +0.8 ns took 13 min 18 s alone against 6 min 04 s on
+the machine of 2.18, 2.2 times as long, so the CI run of 3c65daf, which
+took 62 minutes there, could take up to 2.2 times as long here. Each
+setting below was run at tt with up to ten runs sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Bench
+     - Result
+     - Time
+   * - 5 ns cap, trtol 15
+     - conversion, minus and plus 0.8 ns
+     - counts 4 and 58 against 6 and 58, tau 970.7 and 968.3 ps
+     - 21 min for the pair
+   * - 5 ns cap, trtol 15
+     - offset, 20 samples
+     - sample 11 stopped at 2.31 us with a time step too small at pd, the
+       other 19 gave |mean| + 3 sigma of 47.2 ps (sample sigma)
+     - about 10 min a sample
+   * - 1 ns cap, trtol 15
+     - offset, sample 11 alone
+     - -5.13 ps against -5.80 ps at trtol 7
+     - 325 s against 384 s
+   * - trapezoidal, trtol 15
+     - startup at tt
+     - 0.598 us, final values within 1 uV of the same deck at reltol 1e-5
+     - 0.8 times that of gear at trtol 7, three corners side by side
+
+At minus 0.8 ns under the 5 ns cap, integrator B's output fell 63 mV
+within clock 53, from 0.324 V to 0.261 V, while A moved 2 mV. dout then
+stayed 0 to the end and the loop lost two counts. The cap stays at 1 ns on
+every bench that holds the macro. The offset bench now runs at trtol 15.
+Beside it, samples 1 and 11 at reltol 1e-5 and trtol 7 read -24.14 and
+-5.58 ps, against -24.23 and -5.13 ps at trtol 15 and -23.91 and -5.80 ps
+at trtol 7, so the looser truncation tolerance moves a sample by at most
+0.45 ps from the tight run. The start-up bench runs at the trapezoidal
+rule with trtol 15.
+
+With these settings the CI run of 5d147b7 took 86 minutes on this machine,
+of which 74 minutes went to the macro's rows and 8 minutes to the planted
+faults, against the 80 minutes allowed. conversion_time stays pending.

@@ -51,31 +51,28 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 
 ## 2. Results
 
-The table lists the figures of the sign-off runs of this design. The
-conversion rows, the model's rows and the converting supply current come
-from `.ci/run` on a clean clone of commit 2cc510b, whose conversions each
-ran the model's block simulations beside them, and so do model_inl,
-model_zero, logic_bench, logic_reset, the flow rows and opamp_pm. That run
-had not ended when the figures were taken (doc/failures.rst 2.16), so the
-other transistor rows are those of the whole run of commit 1498c47 (64
-minutes on eight cores), whose circuit is the same. Every bench that
-holds the core simulates the extraction of its eight drawn leaves (op-amp,
-leg, reset switches, capacitor pair, sense networks, divider, start-up
-timer and comparator) and the schematics of the blocks outside the core.
+The table lists the figures of the sign-off run of this design, `.ci/run`
+on a clean clone of commit 5d147b7, which took 86 minutes on eight cores
+sharing 8 MiB of last-level cache and ended SIGNOFF OPEN with wake_count
+alone unmet. Each conversion ran the model's block simulations beside it.
+Every bench that holds the core simulates the extraction of its eight drawn
+leaves (op-amp, leg, reset switches, capacitor pair, sense networks,
+divider, start-up timer and comparator) and the schematics of the blocks
+outside the core.
 Those figures are marked extracted. Counts are count errors against
 32(1 + skew/tau), with tau from the macro's own paths in the same run.
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
-| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.32, +0.14, 0.00, -0.16, -0.42 | met |
-| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.32 to -0.42, ss_cold +0.92 to -1.07, ff_hot +0.21 to -1.31 | met |
+| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.40, +0.14, 0.00, -0.15, -0.43 | met |
+| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.40 to -0.43, ss_cold +0.86 to -1.04, ff_hot +0.20 to -1.27 | met |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -46.8 ps, samples from -29.3 to +19.2 ps, sigma 14.9 ps | met |
-| supply_current | at most 130 uA | tt | 111.5 uA | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -46.1 ps, samples from -29.2 to +18.3 ps, mean -2.2 ps, sigma 14.6 ps | met |
+| supply_current | at most 130 uA | tt | 111.6 uA | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.786 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
 | wake_ready | at most 8.5 us | all | 7.96 us | met |
-| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.21, ss_cold -1.03, ff_hot -1.68 | unmet at ff_hot, pending (tau follows the clock duty) |
+| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.19, ss_cold -1.07, ff_hot -1.65 | unmet at ff_hot, pending (tau follows the clock duty) |
 | opamp_pm | at least 50 degrees | all | tt 76.6, ss_cold 87.2, ff_hot 65.3 | met |
 | startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.60 | met |
 | leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.50 fC | met |
@@ -90,24 +87,27 @@ Those figures are marked extracted. Counts are count errors against
 | flow_setup, flow_hold | at least 0 ns | slow and fast | 8.620 ns setup (slow), 0.111 ns hold (fast) | met |
 | flow_derate | at least 5 % | slow and fast | 5 % | met |
 
-The planted circuit fault bias_clamp_phase (tests/faults) was caught by
-startup_settle at 3.10 us in the run of 1498c47. The detector fault
-pfd_up_stage moved the model's count at zero skew to 35 (`signoff sim` of
-model_inl at tt on a patched copy), so model_zero catches it, and the
-controller fault ctrl_settle_short gave 24,180 logic bench failures on a
-patched copy. Over the same run tau read 969 to 974 ps at tt,
-982 to 988 ps at ss_cold and 938 to 942 ps at ff_hot, the lowest integrator
-output was 0.166 V (ss_cold, zero skew), and the counts at plus and minus
-0.8 ns were 6 and 58 at tt, 7 and 57 at ss_cold and 5 and 58 at ff_hot.
+In the same run the planted circuit fault bias_clamp_phase (tests/faults)
+was caught by startup_settle at 3.10 us at every corner, the detector fault
+pfd_up_stage by model_zero with the model's count at zero skew moved to 35
+at tt and ff_hot and 37 at ss_cold, and the controller fault
+ctrl_settle_short by logic_bench with 24,180 failures. Over the run tau
+read 969 to 976 ps at tt, 983 to 991 ps at ss_cold and 939 to 941 ps at
+ff_hot, the lowest integrator output was 0.166 V (ss_cold, zero skew), and
+the counts at plus and minus 0.8 ns were 6 and 58 at tt, 7 and 57 at
+ss_cold and 5 and 58 at ff_hot. The model counted 6 against 7 at ss_cold
+and -0.8 ns and 59 against 58 at ff_hot and +0.8 ns, where count_gap is
+printed and gates nothing.
 
 The wake_count row misses at ff_hot because the delay cells' tau follows
 the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
 gap between tau1 and tau2 of 47.8 ps at tt, 34 ps at ss_cold and 54 ps at
 ff_hot (schematic of the paths, outside CI), against under 1 ps at equal
-duty, and the wake bench's paths read 965 and 905 ps at ff_hot. Four
-attempts at a fix are recorded in doc/failures.rst (1.18). The fourth, a
-cell with a balanced dummy, met the row at ff_hot but widened the offset
-row's spread to -58.3 ps, so the row stays in signoff/pending.
+duty, and the wake bench's paths read 965 and 905 ps at ff_hot in the run
+of 4f1b85b. Four attempts at a fix are recorded in doc/failures.rst (1.18).
+The fourth, a cell with a balanced dummy, met the row at ff_hot but
+widened the offset row's spread to -58.3 ps, so the row stays in
+signoff/pending.
 
 The drawn cells are checked one configuration each in the same run. Every
 one ended SIGNOFF PASS with DRC and LVS clean, with the figures below.
