@@ -33,7 +33,7 @@ $(BUILD)/ctrl/ocast_cosim.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv
 # writes each GDS, and KLayout adds the resistors' EXTBlock to it.
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout
-DRAWN  := ocast_opamp ocast_comparator ocast_sense ocast_capacitors ocast_reset \
+DRAWN  ?= ocast_opamp ocast_comparator ocast_sense ocast_capacitors ocast_reset \
           ocast_leg ocast_vcm ocast_timer ocast_core
 
 layout: $(LAYOUT)/ocast_core.gds $(LAYOUT)/ocast_core.spice
@@ -41,7 +41,7 @@ layout: $(LAYOUT)/ocast_core.gds $(LAYOUT)/ocast_core.spice
 $(LAYOUT)/ocast_core.gds: $(wildcard layout/*.tcl layout/cells/*.tcl spice/*.spice) layout/extblock.py
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/*.mag $(LAYOUT)/*.gds
-	(cd $(LAYOUT) && $(MAGIC) ../../layout/draw.tcl > draw.log 2>&1) \
+	(cd $(LAYOUT) && OCAST_CELLS="$(DRAWN)" $(MAGIC) ../../layout/draw.tcl > draw.log 2>&1) \
 	    || { tail -20 $(LAYOUT)/draw.log; exit 1; }
 	for cell in $(DRAWN); do \
 	    (cd $(LAYOUT) && OCAST_CELL=$$cell $(MAGIC) ../../layout/write_gds.tcl > $$cell.log 2>&1) \

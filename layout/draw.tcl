@@ -14,11 +14,11 @@ set cells {ocast_opamp ocast_comparator ocast_sense ocast_capacitors ocast_reset
            ocast_leg ocast_vcm ocast_timer ocast_core}
 if {[info exists env(OCAST_CELLS)]} {set cells $env(OCAST_CELLS)}
 
-# Any error stops the build with a non-zero status, since Magic would
-# otherwise report it and carry on
+# Each script runs in a scope of its own. Any error stops the build with a
+# non-zero status, since Magic would otherwise report it and carry on.
 foreach leaf $cells {
     if {[catch {
-        source [file join $ocast_root layout cells $leaf.tcl]
+        apply {{path} {source $path}} [file join $ocast_root layout cells $leaf.tcl]
         ocast::finish
     }]} {
         puts stderr "layout of $leaf failed: $::errorInfo"

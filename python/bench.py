@@ -81,6 +81,7 @@ def conversion(deck="benches/conversion.sp"):
     link.symlink_to(CONTROLLER)
 
     deck = blocks.assemble(deck, header, netlist, folder)
+    devices = blocks.transistor_count(deck, kit=os.environ.get("PDK_ROOT", "/opt/pdk"))
     process = blocks.start(deck, folder, log="conversion.log")
     try:
         results = blocks.run_all(header, netlist, folder)
@@ -95,6 +96,7 @@ def conversion(deck="benches/conversion.sp"):
     table = measure.read_table(folder / "conversion.dat")
     figures = measure.conversion_figures(table, vdd / 2, skew)
     figures.update(model_figures(blocks.parameters(results), skew, figures["count"]))
+    figures["psp_devices"] = devices
     show(figures)
 
 

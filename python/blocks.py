@@ -93,6 +93,60 @@ def assemble(deck, header, netlist, folder):
 
 
 # ----------------------------------------------------------------------------
+# Device count
+# ----------------------------------------------------------------------------
+
+TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def subcircuit_bodies(deck, kit):
+    """Instance lines of every subcircuit that the deck's includes define."""
+    bodies, name, pending = {}, None, [Path(deck)]
+    seen = set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        lines = []
+        for raw in path.read_text(errors="replace").splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".include":
+                included = (path.parent / words[1]).resolve()
+                if not str(included).startswith(kit):
+                    pending.append(included)
+            elif head == ".subckt":
+                name = words[1].lower()
+                bodies[name] = []
+            elif head == ".ends":
+                name = None
+            elif name is not None and head.startswith("x"):
+                bodies[name].append([word for word in words[1:] if "=" not in word][-1].lower())
+    return bodies
+
+
+def transistor_count(deck, top="ocast_analog", kit="/opt/pdk"):
+    """PSP devices below one instance of top, each extracted finger one."""
+    bodies = subcircuit_bodies(deck, kit)
+    if top not in bodies:
+        raise BlockError(f"{deck} defines no {top}")
+
+    def count(name):
+        return sum(1 if child in TRANSISTORS else count(child) if child in bodies else 0
+                   for child in bodies[name])
+
+    return count(top)
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 

@@ -27,15 +27,17 @@ XM6  tail_gate strobe_d avss avss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XM7  tail      tail_gate avdd avdd sg13_lv_pmos w=1u    l=1u    ng=1   $ current-limiting tail switch
 
 * Each side is four separate instances, so the length and width errors average
-* out as the threshold errors do (copies made with m share one draw).
-XM8  drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ 77 um2 a side for 0.35 mV
-XM9  drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inm side
-XM10 drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inm side
-XM11 drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inm side
-XM12 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inp side
-XM13 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inp side
-XM14 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inp side
-XM15 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=8   $ inp side
+* out as the threshold errors do (copies made with m share one draw). Two
+* fingers of 8 um each put the drain on one middle stripe, and the extraction,
+* which writes a device for every finger, holds 16 pair devices instead of 64.
+XM8  drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ 77 um2 a side for 0.35 mV
+XM9  drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inm side
+XM10 drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inm side
+XM11 drain_inm inm tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inm side
+XM12 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inp side
+XM13 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inp side
+XM14 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inp side
+XM15 drain_inp inp tail avdd sg13_lv_pmos w=16u   l=1.2u  ng=2   $ inp side
 
 * The inm side carries more current when inp > inm, so its output (set) wins.
 XM16 set       reset    drain_inm avdd sg13_lv_pmos w=4u    l=0.5u  ng=2   $ cross-coupled PMOS

@@ -27,8 +27,8 @@ XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=2u    ng=2   $ sink ref
 * The stage is folded so that its output sits near avdd - 0.45 V and drives
 * a PMOS output device; the NMOS sink at the output then keeps its gain at
 * 0.15 V, which an NMOS gain device cannot.
-XM6  fold1    inm     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
-XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=4   $ input, weak inversion
+XM6  fold1    inm     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=2   $ input, weak inversion, two fingers drawn A B B A
+XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=2   $ input, as XM6
 XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
 XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
 XM10 mirror   cascode fold1  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
@@ -45,7 +45,7 @@ XM13 first    mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load
 * 4 pF plate and the vcm node as load, 21 kOhm left 54 degrees at ff_hot.
 * The output device is short, so its gate charges quickly after power-down
 * and its pole stays well above the crossover.
-XM14 out      first   avdd   avdd  sg13_lv_pmos w=20u  l=0.5u  ng=4   $ 13.5 uA, weak inversion, small gate
+XM14 out      first   avdd   avdd  sg13_lv_pmos w=20u  l=0.5u  ng=2   $ 13.5 uA, weak inversion, small gate, two fingers hold the margin
 XM15 out      nbias   avss   avss  sg13_lv_nmos w=28u  l=2u    ng=4   $ weak inversion, saturated at 0.15 V
 XR1  first    zero    avss   rppd  w=0.5u l=66u b=0                  $ 35 kOhm, zero near 7 MHz
 XC1  zero     out     cap_cmim w=21.6u l=21.6u                         $ 0.7 pF, unity gain near 5 MHz

@@ -13,7 +13,7 @@
 * plate reaches vcm through 10 kOhm, so that above a few MHz the follower
 * sees less of the vcm node, whose pole and zero would otherwise take up to
 * 25 degrees of its phase margin.
-XM1  out      follow   inm      avss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ follower switch
+XM1  out      follow   inm      avss  sg13_lv_nmos w=1u   l=0.13u ng=2   $ follower switch, fingers as the dummy's
 XM2  inm      followb  inm      avss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half-size dummy, cancels injection
 XM3  plate    hold     platevcm avss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ plate switch
 XR1  platevcm vcm      avss     rppd  w=0.5u l=20u b=0                   $ 10 kOhm, isolates the vcm pole

@@ -2,115 +2,86 @@
 # ocast_capacitors.tcl    Integrating pair in common centroid, A B B A / B A A B
 # ============================================================================
 
-ocast::schematic ocast_capacitors
-ocast::open_cell ocast_capacitors
+ocast::open_cell ocast_capacitors {avss inma platea inmb plateb}
 
 # ----------------------------------------------------------------------------
-# Placement
+# Devices
 # ----------------------------------------------------------------------------
 
-# Top plates (inm) leave outward to buses above and below the array, and
-# bottom plates (plate) meet two buses in the gap between the rows. Each side's
-# wiring mirrors the other's about the array's vertical axis.
-set pitch  $ocast::rule(pitch)
-lassign [ocast::device_outline XC1 N] x1 y1 x2 y2
-set unit   [expr {$x2 - $x1}]
-set column [expr {$unit + 2.0}]
-set middle 4.0
-lassign [ocast::device_outline XC9 N] x1 y1 x2 y2
-set large  [expr {$x2 - $x1}]
-
-set top_row    {XC1 XC5 XC6 XC2}
-set bottom_row {XC7 XC3 XC4 XC8}
-set ytop    [expr {$middle / 2}]
-set ybottom [expr {-$middle / 2 - $unit}]
-foreach name $top_row index {0 1 2 3} {
-    ocast::cap $name [expr {$index * $column}] $ytop
+# Unit columns 29 um apart about the axis, rows 2 um either side of it
+set upper {XC1 XC5 XC6 XC2}
+set lower {XC7 XC3 XC4 XC8}
+foreach top $upper bottom $lower x {-43.5 -14.5 14.5 43.5} {
+    ocast::mim $top    25.8 25.8 $x 15.5                   ;# 1 pF units
+    ocast::mim $bottom 25.8 25.8 $x -15.5
 }
-foreach name $bottom_row index {0 1 2 3} {
-    ocast::cap $name [expr {$index * $column}] $ybottom
-}
-set width [expr {3 * $column + $unit}]
-set xleft  [expr {-3.0 - $large}]
-set xright [expr {$width + 3.0}]
-ocast::cap XC9  $xleft  [expr {-$large / 2}]
-ocast::cap XC10 $xright [expr {-$large / 2}]
+ocast::mim XC9  31.6 31.6 -76.4 0.0                        ;# 1.5 pF virtual ground
+ocast::mim XC10 31.6 31.6  76.4 0.0
 
 # ----------------------------------------------------------------------------
 # Buses
 # ----------------------------------------------------------------------------
 
-set high  [expr {$ytop + $unit}]
-set low   $ybottom
-set bus(inma,top)    [expr {$high + 2.0}]
-set bus(inmb,top)    [expr {$high + 2.0 + $pitch}]
-set bus(inma,bottom) [expr {$low - 2.0}]
-set bus(inmb,bottom) [expr {$low - 2.0 - $pitch}]
-set bus(platea)      [expr {-$pitch}]
-set bus(plateb)      $pitch
-set bus(avss)        [expr {$low - 2.0 - 2 * $pitch}]
-
-set west [expr {$xleft - 1.5}]
-set east [expr {$xright + $large + 1.5}]
-foreach key [array names bus] {
-    ocast::hwire metal3 $bus($key) $west $east
+# Top plates (inm) leave outward to buses above and below the array, and
+# bottom plates meet their buses in the gap between the rows
+array set bus {
+    inma,north 31.0    inmb,north 31.6
+    inma,south -31.0   inmb,south -31.6   avss -32.2
+    platea     -0.6    plateb     0.6
 }
-
-# inma joins its two buses on the west side, inmb on the east
-foreach netname {inma inmb} x [list $west $east] {
-    ocast::vwire metal4 $x $bus($netname,bottom) $bus($netname,top)
-    ocast::via 3 $x $bus($netname,bottom)
-    ocast::via 3 $x $bus($netname,top)
-    ocast::label_port $netname metal4 $x [expr {($bus($netname,bottom) + $bus($netname,top)) / 2}]
-}
+set west  -94.3
+set east   94.3
+set floor -33.0
+foreach key [array names bus] {ocast::hwire metal3 $bus($key) $west $east}
 
 # ----------------------------------------------------------------------------
 # Plates
 # ----------------------------------------------------------------------------
 
-proc join_unit {name side offset} {
+# A bottom-plate drop stands 1 um off its unit's centre, towards the axis in
+# the upper row and away from it in the lower, so that the drops of one
+# column pass each other and the two sides mirror each other
+proc join_unit {name top plate side} {
     upvar bus bus
-    lassign $ocast::net($name) top bottom
-    lassign [lrange [lindex $ocast::terminal($name) 1] 2 5] bx1 by1 bx2 by2
-    set xc [expr {($bx1 + $bx2) / 2}]
-
-    # Bottom plate to its bus in the middle gap
-    set x [expr {$xc + $offset}]
-    set y [expr {$side eq "n" ? $by1 + 0.6 : $by2 - 0.6}]
-    ocast::cap_bottom $name $x $y
-    ocast::vwire metal4 $x $y $bus($bottom)
-    ocast::via 3 $x $bus($bottom)
-
-    # Top plate out to its bus on the outer side
-    lassign [ocast::cap_top $name $side $xc] x y
-    set level [expr {$side eq "n" ? $bus($top,top) : $bus($top,bottom)}]
-    ocast::vwire metal4 $x $y $level
-    ocast::via 3 $x $level
+    lassign [ocast::centre $name bottom] xc yc
+    lassign [ocast::outline $name] x1 y1 x2 y2
+    set x [expr {$xc - ($xc > 0 ? 1.0 : -1.0) * ($side eq "n" ? 1 : -1)}]
+    set y [expr {$side eq "n" ? $y1 + 0.6 : $y2 - 0.6}]
+    ocast::via 4 $x $y
+    ocast::column $x $bus($plate) $y
+    lassign [ocast::plate $name $side $xc] x y
+    ocast::column $x $bus($top,[expr {$side eq "n" ? "north" : "south"}]) $y
 }
 
-foreach name $top_row {join_unit $name n -1.0}
-foreach name $bottom_row {join_unit $name s 1.0}
+foreach name {XC1 XC2 XC3 XC4} {join_unit $name inma platea [expr {$name in $upper ? "n" : "s"}]}
+foreach name {XC5 XC6 XC7 XC8} {join_unit $name inmb plateb [expr {$name in $upper ? "n" : "s"}]}
 
-# Virtual-ground capacitors: top plate to the upper bus, bottom plate to avss
-foreach name {XC9 XC10} {
-    lassign $ocast::net($name) top bottom
-    lassign [lrange [lindex $ocast::terminal($name) 1] 2 5] bx1 by1 bx2 by2
-    set xc [expr {($bx1 + $bx2) / 2}]
-    lassign [ocast::cap_top $name n $xc] x y
-    ocast::vwire metal4 $x $y $bus($top,top)
-    ocast::via 3 $x $bus($top,top)
-    set y [expr {($by1 + $by2) / 2}]
-    ocast::cap_bottom $name [expr {$xc + 2.0}] $y
-    ocast::vwire metal4 [expr {$xc + 2.0}] $y $bus(avss)
-    ocast::via 3 [expr {$xc + 2.0}] $bus(avss)
+# Virtual-ground capacitors, top plate to the upper bus, bottom plate to avss
+foreach name {XC9 XC10} top {inma inmb} offset {2.0 -2.0} {
+    lassign [ocast::centre $name bottom] xc yc
+    lassign [ocast::plate $name n $xc] x y
+    ocast::column $x $bus($top,north) $y
+    ocast::via 4 [expr {$xc + $offset}] $yc
+    ocast::column [expr {$xc + $offset}] $bus(avss) $yc
 }
 
-# Ports for the core: the inm joins, and points on the other buses clear of them
-ocast::label_port avss   metal3 [expr {$west + 0.8}] $bus(avss)
-ocast::label_port platea metal3 [expr {$west + 1.6}] $bus(platea)
-ocast::label_port plateb metal3 [expr {$east - 1.6}] $bus(plateb)
-foreach netname {inma inmb} x [list $west $east] {
-    set ::ocast::leafport(ocast_capacitors,$netname) \
-        [list metal4 $x $bus($netname,bottom) $bus($netname,top)]
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+ocast::column $west $bus(inma,north) $bus(inma,south)
+ocast::column $east $bus(inmb,north) $bus(inmb,south)
+ocast::via 3 $west $bus(inma,south)
+ocast::via 3 $east $bus(inmb,south)
+set inma   $west
+set inmb   $east
+set avss   [expr {$west + 0.6}]
+set platea [expr {$west + 1.2}]
+set plateb [expr {$east - 1.2}]
+ocast::column $avss   $bus(avss)   $floor
+ocast::column $platea $bus(platea) $floor
+ocast::column $plateb $bus(plateb) $floor
+foreach net {avss inma platea inmb plateb} {
+    ocast::vwire metal4 [set $net] $floor -30.0
+    ocast::port $net metal4 [set $net] $floor
 }
-set ::ocast::cell_axis(ocast_capacitors) [expr {$width / 2.0}]
