@@ -29,7 +29,7 @@ $(BUILD)/ctrl/ocast_cosim.vvp: rtl/ocast_ctrl.sv rtl/ocast_cosim.sv
 # Core layout
 # ----------------------------------------------------------------------------
 
-# Magic draws every leaf and the core from the schematics, a fresh Magic
+# Magic draws every leaf and the core from its script, a fresh Magic
 # writes each GDS, and KLayout adds the resistors' EXTBlock to it.
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout
@@ -40,11 +40,11 @@ layout: $(LAYOUT)/ocast_core.gds $(LAYOUT)/ocast_core.spice
 
 $(LAYOUT)/ocast_core.gds: $(wildcard layout/*.tcl layout/cells/*.tcl spice/*.spice) layout/extblock.py
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/*.mag $(LAYOUT)/*.gds
+	rm -f $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).mag $(LAYOUT)/$(cell).gds)
 	(cd $(LAYOUT) && OCAST_CELLS="$(DRAWN)" $(MAGIC) ../../layout/draw.tcl > draw.log 2>&1) \
 	    || { tail -20 $(LAYOUT)/draw.log; exit 1; }
 	for cell in $(DRAWN); do \
-	    (cd $(LAYOUT) && OCAST_CELL=$$cell $(MAGIC) ../../layout/write_gds.tcl > $$cell.log 2>&1) \
+	    (cd $(LAYOUT) && OCAST_CELL=$$cell $(MAGIC) ../../layout/draw.tcl > $$cell.log 2>&1) \
 	        || { tail -20 $(LAYOUT)/$$cell.log; exit 1; }; \
 	    klayout -zz -r layout/extblock.py -rd gds=$(LAYOUT)/$$cell.gds || exit 1; \
 	done

@@ -346,10 +346,19 @@ macro has no trim.
 =========
 
 The core is drawn in Magic from the kit's device generators and measures
-137,065 um2. Its eight leaves are clean in DRC and LVS, and the core is
-clean as a whole. The two integrating capacitors stand side by side in
-common-centroid order, both legs are drawn alike, and the op-amps and the
-comparator inputs are mirrored about the core's axis.
+66,014 um2 on its extracted layout (CI run of CI_RUN). Its eight leaves are
+clean in DRC and LVS, and the core is clean as a whole. The following table
+gives each leaf's area and the layout figures of the comparator, all from
+the extracted layout in the same run.
+
+LEAF_TABLE
+
+The comparator's input pair stands in common-centroid order and its two
+halves, latch included, are mirror images about one axis. Both op-amps,
+both legs and both reset leaves are one drawing each, placed mirrored about
+the core's axis, and the two integrating capacitors stand side by side in
+common-centroid order. The macro extracts as 469 PSP devices through
+ocast_analog, bench fixtures left out.
 
 .. image:: ocast_core.png
 

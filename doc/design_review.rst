@@ -314,9 +314,13 @@ specification and signoff's rules. Each case is listed with its outcome.
      - The layout scripts are a general placer and router, and the
        comparator's extraction carries an offset its schematic does not.
      - Moderate
-     - Open. Each leaf states its own placement after the specification
-       stands.
-     - DRC, LVS and the extracted rows as now
+     - Each leaf's script in layout/cells/ places its devices and draws its
+       wires at coordinates it states, and layout/lib.tcl keeps only
+       device, via, wire, pin and label helpers. The comparator's halves are
+       mirror images wired alike, and the core measures 66,014 um2
+       against 137,065 (CI run of CI_RUN).
+     - DRC and LVS of every leaf and of the core; comparator_offset; the
+       extracted rows
    * - R28
      - A fault aimed at model_agreement would rerun conversions at every
        corner.
@@ -360,3 +364,62 @@ specification and signoff's rules. Each case is listed with its outcome.
      - Serious
      - It stays pending as unmet, without out_of_reach.
      - signoff/pending
+
+5. Fifth round
+==============
+
+The drawing was read against the cost of the benches that hold the core,
+the comparator's extracted offset and the line budget of the layout
+scripts. The following table lists the findings of this round that the
+redraw of the core covers. R25, R34, R36 to R38, R40 and R41 concern the
+delay cell and the cost of CI and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The comparator's extraction trips at +0.51, +0.30 and +0.76 mV at
+       tt, ss_cold and ff_hot, the largest circuit term in the model.
+     - Serious
+     - The input pair in common-centroid order and the two halves, latch
+       included, mirrored about one axis, each pair of mirrored tracks
+       between static neighbours. The comparator bench reads OFFSETS mV at
+       tt, ss_cold and ff_hot (CI run of CI_RUN, extracted).
+     - project row comparator_offset, within 0.1 mV at every corner
+   * - R39
+     - Each gate finger extracts as a PSP device, 531 through ocast_analog.
+     - Serious
+     - The comparator's pair devices at two fingers of 8 um, the op-amp's
+       input pair and output device at two fingers, the output sink kept
+       at four. The macro extracts as 469 PSP devices.
+     - conversion bench (psp_devices); tests/test_blocks.py
+   * - R42
+     - The drawing of doc/failures.rst 1.19 stopped offset sample 1 at
+       4.18 us with a time step too small at iref.
+     - Serious
+     - That drawing was not kept, so the stop could not be run again. On
+       the redraw all 20 samples at tt ran to their end before it was
+       taken (signoff sim at tt, mean -1.9 ps, sigma 13.6 ps, 3 sigma
+       bound -42.8 ps), and CI runs them again. The stop under the 5 ns
+       cap stays open with the cap.
+     - offset row over 20 samples
+   * - R43
+     - comparator_decision read 19.1 to 19.3 ns at ff_hot against 20 ns.
+     - Moderate
+     - The row's bound is 18.5 ns, and the fingers were chosen on the
+       schematic before drawing. The redraw decides in DECISIONS ns at tt,
+       ss_cold and ff_hot (CI run of CI_RUN, extracted).
+     - comparator_decision, at most 18.5 ns at every corner
+   * - R44
+     - The layout line budget counted the Python steps.
+     - Moderate
+     - The 1,000-line bound counts the Tcl scripts, which hold
+       988 lines (layout/*.tcl and layout/cells/*.tcl).
+     - wc -l of the Tcl scripts
+

@@ -346,6 +346,11 @@ is not in the circuit. Mismatch sample 1 of the offset bench at tt stopped
 at 4.18 us with a time step too small at iref, so the offset row could not
 be read, and the drawing stays as it was until that sample runs.
 
+The redraw of section 1.21 takes the two-finger pair, tail first, and the
+op-amp's two-finger input pair and output device. The drawing of this
+section was not kept, so its stop could not be run again. On the redraw all
+20 offset samples at tt ran to their end.
+
 1.20 Model one count from the transistors at two corner skews
 -------------------------------------------------------------
 
@@ -379,6 +384,47 @@ give, worth -0.2 count at +0.8 ns, which is about the part of the ff_hot
 error that the model misses. The pattern-dependent tau above is the likely
 cause, and the path block at equal duty and alternating select does not
 see it.
+
+1.21 Leaves redrawn from explicit scripts
+----------------------------------------
+
+Every leaf is now drawn by a script that places its devices and draws its
+wires at coordinates it states. Each failure below was met on the way and
+is mended in the drawing.
+
+In the comparator's first cut the drain tracks to the reset switches ran
+beside the upper track of the set and reset pair, so reset coupled 2.46 fF
+to drain_inp and set 0.60 fF. dout never changed at 2 mV at ff_hot and the
+decision bench gave no value. Each pair of mirrored tracks now runs between
+static tracks, avss around set and reset and avdd around the pair gates and
+the latch outputs. A via2 strap on a 0.5 um reset-switch stripe left metal2
+under its minimum area, and takes a metal2 patch. The PMOS and NMOS gate
+vias of one latch net stood 0.25 um apart, and the PMOS via moved to the
+inner finger's contact.
+
+In the op-amp's first build LVS found ibias and pdb shorted, since XM16
+stood in the gate list of ibias as well as pdb. A 0.28 um ring stub fell
+under the metal2 minimum area, and the fold columns' vias landed on no
+metal3 where single-stripe straps were not joined. The ring is now taken at
+its upper corner and every net's stripes are joined by one line. The leg's
+ten two-finger devices at one finger each moved leg_intercept from -2.52 to
+-2.92 fC at ff_hot and from -0.84 to -1.16 fC at ss_cold (schematic), so the
+leg keeps its fingers.
+
+The reset leaf's two 40 fF top plates, led towards each other, left 1.36 um
+of TopMetal1 where 1.64 um is the rule, and now leave in opposite
+directions. In the timer a guard ring's via2 landed beside its supply track,
+since the track spanned only the points listed on it, and every ring is now
+listed among its supply track's terminals. In the capacitor pair the
+bottom-plate drops of an upper and a lower unit stood at one x and shorted
+platea to plateb, so the upper row's drop stands 1 um towards the axis and
+the lower row's 1 um away from it. In the divider the switch's gate stub
+stood on its middle source stripe and shorted avdd to pd, so its drain and
+source are strapped inside the device.
+
+The leaf scripts first ran in one scope, and the core met the divider's
+array of heights under a name of its own. Each script now runs in a scope
+of its own.
 
 2. Benches
 ==========

@@ -3,7 +3,6 @@
 # ============================================================================
 
 namespace eval ocast {
-    variable root      ;# project root
     variable cell      ;# cell being drawn
     variable ports     ;# its ports in schematic order
     variable labelled  ;# ports labelled so far
@@ -29,8 +28,7 @@ proc ocast::via {level x y} {
     ocast::fill via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Wires end 0.20 um past their end points and are never shorter than the
-# minimum area allows
+# Wires end 0.20 um past their points, never shorter than minimum area
 proc ocast::hwire {layer y x1 x2 {width 0.30}} {
     set over [expr {max(0.20, (0.60 - abs($x2 - $x1)) / 2.0)}]
     ocast::fill $layer [expr {min($x1, $x2) - $over}] [expr {$y - $width / 2.0}] \
@@ -48,7 +46,7 @@ proc ocast::track {y args} {
     ocast::hwire metal3 $y [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
 }
 
-# Metal4 column at x, a via3 at each of levels, running on to the ends
+# Metal4 column, a via3 at each of levels, on to the ends
 proc ocast::column {x levels {ends {}}} {
     set all [concat $levels $ends]
     ocast::vwire metal4 $x [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
@@ -69,9 +67,7 @@ proc ocast::stub {x y1 y2} {
 # otherwise stays in the last generated device and nothing is placed.
 proc ocast::open_cell {name ports} {
     array unset ::ocast::pin
-    set ::ocast::cell $name
-    set ::ocast::ports $ports
-    set ::ocast::labelled {}
+    lassign [list $name $ports {}] ::ocast::cell ::ocast::ports ::ocast::labelled
     file delete -force $name.mag
     ocast::edit_cell
 }
@@ -98,18 +94,16 @@ proc ocast::port {name layer x y} {
 
 proc ocast::finish {} {
     ocast::edit_cell
-    foreach name $ocast::ports {
-        if {$name ni $ocast::labelled} {error "$ocast::cell: port $name is not drawn"}
-    }
+    set missing [lmap name $ocast::ports {if {$name in $ocast::labelled} continue; set name}]
+    if {$missing ne ""} {error "$ocast::cell: ports $missing are not drawn"}
     save $ocast::cell
 }
 
 # ----------------------------------------------------------------------------
-# Generated devices
+# Devices and terminals
 # ----------------------------------------------------------------------------
 
-# Rectangles of a saved .mag by layer in microns, FIXED_BBOX as fixed and
-# each label as port,NAME
+# Rectangles of a saved .mag by layer in microns, labels as port,NAME
 proc ocast::shapes {cellname} {
     set handle [open $cellname.mag]
     set text [read $handle]
@@ -145,8 +139,7 @@ proc ocast::transform {orient x0 y0 rect} {
                                       [expr {$a * $x2 + $b * $y2 + $x0}] [expr {$c * $x2 + $d * $y2 + $y0}]]]]
 }
 
-# Places a generated cell of one parameter set, made once and saved beside
-# the layout, with its origin at x y, and records its outline and plates
+# Generated cell of one parameter set, made once, placed at x y
 proc ocast::put {name model options x y orient} {
     set key [list $model {*}$options]
     if {![info exists ocast::made($key)]} {
@@ -167,28 +160,20 @@ proc ocast::put {name model options x y orient} {
     return $layers
 }
 
-# ----------------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------------
-
-# MOS device of total width w in nf fingers, centred at x y. Terminals d and
-# s are the stripes, drain first from the left before mirroring, and g the
-# upper and lower gate contacts. Both gate contacts are drawn, since the
-# kit's pSD rules fail at a gate end without one, and they stand 0.40 um
-# off so that a via set on them clears the stripes' metal2.
+# MOS device of total width w in nf fingers, terminals d and s (stripes,
+# drain first from the left) and g (upper and lower contact). Both gate
+# contacts are drawn, since the kit's pSD rules fail at a gate end without
+# one, 0.40 um off so that a via on them clears the stripes' metal2.
 proc ocast::mos {name model w l nf x y {orient N}} {
     set finger [ocast::snap [expr {$w / $nf}]]
     set options [list w $finger l $l nf $nf guard 1 topc 1 botc 1 viagate 0 conn_gates 1 \
                      full_metal 1 doports 0 gate_to_polycont 0.40]
 
-    # A narrow finger's single contact leaves too little metal1, so it gets
-    # two columns set back
+    # Two contact columns set back on a narrow finger, for its metal1 area
     if {$finger < 0.50} {lappend options ccols 2 gate_to_diffcont 0.30}
     set layers [ocast::put $name $model $options $x $y $orient]
 
-    set ::ocast::pin($name,d) {}
-    set ::ocast::pin($name,s) {}
-    set index 0
+    lassign {{} {} 0} ::ocast::pin($name,d) ::ocast::pin($name,s) index
     foreach stripe [lsort -real -index 0 [dict get $layers [string index $model 8]diffc]] {
         lappend ::ocast::pin($name,[expr {$index % 2 ? "s" : "d"}]) [ocast::transform $orient $x $y $stripe]
         incr index
@@ -208,7 +193,7 @@ proc ocast::mos {name model w l nf x y {orient N}} {
     }
 }
 
-# Unbent rppd centred at x y, ends 1 (upper before turning) and 2
+# Unbent rppd, ends 1 (upper before turning) and 2
 proc ocast::res {name w l x y {orient N}} {
     set layers [ocast::put $name rppd [list w $w l $l b 0 bar 0 guard 1 doports 0] $x $y $orient]
     set ends [lsort -real -decreasing -index 1 [dict get $layers polycont]]
@@ -216,7 +201,7 @@ proc ocast::res {name w l x y {orient N}} {
     set ::ocast::pin($name,2) [list [ocast::transform $orient $x $y [lindex $ends end]]]
 }
 
-# MIM capacitor centred at x y, terminals top and bottom
+# MIM capacitor, plates top and bottom
 proc ocast::mim {name w l x y} {
     ocast::put $name cap_cmim [list w $w l $l doports 0] $x $y N
 }
@@ -230,36 +215,23 @@ proc ocast::outline {name} {
     return [lindex $ocast::pin($name,ring) 0]
 }
 
-# ----------------------------------------------------------------------------
-# Terminals to metal3
-# ----------------------------------------------------------------------------
-
-# Straps the stripes of d or s by a via2 each to a metal3 track at y across
-# the device, and returns their x
-proc ocast::strap {name terminal y} {
+# Stripes of d or s to a metal3 track at y, by a via2 on each where y
+# crosses them and by metal2 stubs where it lies beyond
+proc ocast::stripes {name terminal y} {
     set xs {}
     foreach r $ocast::pin($name,$terminal) {
         lassign $r x1 y1 x2 y2
-        if {$y < $y1 + 0.10 || $y > $y2 - 0.10} {error "$ocast::cell: strap of $name $terminal at $y misses its stripe"}
-        ocast::via 2 [lindex [lappend xs [expr {($x1 + $x2) / 2.0}]] end] $y
+        set x [lindex [lappend xs [expr {($x1 + $x2) / 2.0}]] end]
+        if {$y >= $y1 + 0.10 && $y <= $y2 - 0.10} {ocast::via 2 $x $y} else {
+            ocast::stub $x [expr {$y > $y2 ? $y2 - 0.10 : $y1 + 0.10}] $y
+        }
     }
     ocast::edit_cell
     ocast::track $y {*}$xs
     return $xs
 }
 
-# Leads every stripe of d or s by a metal2 stub to a metal3 track at y
-# beyond the device, and returns their x
-proc ocast::lead {name terminal y} {
-    set xs {}
-    foreach r $ocast::pin($name,$terminal) {
-        lassign $r x1 y1 x2 y2
-        ocast::stub [lindex [lappend xs [expr {($x1 + $x2) / 2.0}]] end] [expr {$y > $y2 ? $y2 - 0.10 : $y1 + 0.10}] $y
-    }
-    return $xs
-}
-
-# Takes a gate contact (0 upper, 1 lower) at x to a metal3 track at y
+# Gate contact (0 upper, 1 lower) at x to a metal3 track at y
 proc ocast::gate {name y {side 0} {x ""}} {
     lassign [lindex $ocast::pin($name,g) $side] x1 y1 x2 y2
     if {$x eq ""} {set x [expr {($x1 + $x2) / 2.0}]}
@@ -270,8 +242,8 @@ proc ocast::gate {name y {side 0} {x ""}} {
     return $x
 }
 
-# Takes a guard ring at a corner (ll, lr, ul or ur), where its metal1
-# turns, to a metal3 track at y, or only to metal2 without y
+# Guard ring at a corner (ll, lr, ul or ur) to a metal3 track at y, or
+# only to metal2 without y
 proc ocast::ring {name y {corner ll}} {
     lassign [ocast::outline $name] x1 y1 x2 y2
     set x [expr {[string index $corner 1] eq "l" ? $x1 : $x2}]
@@ -282,18 +254,16 @@ proc ocast::ring {name y {corner ll}} {
     return $x
 }
 
-# Takes a resistor end (1 or 2), which the generator covers in metal2, to
-# a metal3 track at y
+# Resistor end (1 or 2), already in metal2, to a metal3 track at y
 proc ocast::end {name terminal y} {
     lassign [ocast::centre $name $terminal] x level
     ocast::stub $x $level $y
     return $x
 }
 
-# Leads terminals, each a device and d, s, g, 1, 2, ring or a ring corner,
-# to a metal3 track at y and returns their x. Stripes are strapped where y
-# crosses them and led by stubs where it lies beyond, a gate is taken at
-# the contact facing y, and a ring at a corner on the side of y.
+# Terminals, each a device and d, s, g, 1, 2, ring or a ring corner, to a
+# metal3 track at y, a gate at the contact facing y and a ring at a corner
+# on the side of y unless one is named
 proc ocast::leads {y terminals} {
     set xs {}
     foreach {name terminal} $terminals {
@@ -301,7 +271,7 @@ proc ocast::leads {y terminals} {
         lappend xs {*}[switch -- $terminal {
             g       {ocast::gate $name $y [expr {$y < $y1}]}
             1 - 2   {ocast::end $name $terminal $y}
-            d - s   {ocast::[expr {$y >= $y1 + 0.10 && $y <= $y2 - 0.10 ? "strap" : "lead"}] $name $terminal $y}
+            d - s   {ocast::stripes $name $terminal $y}
             ring    {ocast::ring $name $y [expr {$y > $y2 ? "ul" : "ll"}]}
             default {ocast::ring $name $y $terminal}
         }]
@@ -309,8 +279,7 @@ proc ocast::leads {y terminals} {
     return $xs
 }
 
-# Metal3 line at y through the points and terminals given, each a number or
-# DEVICE.TERMINAL
+# Metal3 line at y through points and DEVICE.TERMINAL items
 proc ocast::line {y items} {
     set xs {}
     foreach item $items {
@@ -318,6 +287,14 @@ proc ocast::line {y items} {
     }
     ocast::edit_cell
     ocast::track $y {*}$xs
+}
+
+# A net's tracks, each a height and its terminals, joined by its column at
+# x, which a port's runs on to the floor and labels there
+proc ocast::net {net x floor tracks} {
+    foreach {y terminals} $tracks {ocast::track $y {*}[ocast::leads $y $terminals] {*}$x}
+    if {$x ne ""} {ocast::column $x [dict keys $tracks] [expr {$net in $ocast::ports ? $floor : {}}]}
+    if {$net in $ocast::ports} {ocast::port $net metal4 $x $floor}
 }
 
 # Joins the guard rings of a row in metal1 across each gap at height y
@@ -329,29 +306,20 @@ proc ocast::bridge {y names} {
     }
 }
 
-# ----------------------------------------------------------------------------
-# Capacitor plates
-# ----------------------------------------------------------------------------
-
-# Leads a top plate out on TopMetal1 (1.64 um) past one edge of its Metal5
-# (side s, n, w or e) at the position given along it, down to a via4 under
-# a TopVia1 (0.62 um with its enclosure). Returns where a metal4 column
-# must reach.
+# Top plate led out on TopMetal1 (1.64 um) past one edge of its Metal5
+# (s, n or w) at the position given, down a TopVia1 (0.62 um) to a via4.
+# Returns where a metal4 column must reach.
 proc ocast::plate {name side position} {
     lassign [lindex $ocast::pin($name,top) 0] px1 py1 px2 py2
     lassign [lindex $ocast::pin($name,bottom) 0] bx1 by1 bx2 by2
-    set reach 0.81
-    set beyond 0.71
     ocast::edit_cell
     switch -- $side {
-        s {set x $position; set y [expr {$by1 - $reach}]
-           ocast::fill metal6 [expr {$x - 0.82}] [expr {$y - $beyond}] [expr {$x + 0.82}] $py1}
-        n {set x $position; set y [expr {$by2 + $reach}]
-           ocast::fill metal6 [expr {$x - 0.82}] $py2 [expr {$x + 0.82}] [expr {$y + $beyond}]}
-        w {set y $position; set x [expr {$bx1 - $reach}]
-           ocast::fill metal6 [expr {$x - $beyond}] [expr {$y - 0.82}] $px1 [expr {$y + 0.82}]}
-        e {set y $position; set x [expr {$bx2 + $reach}]
-           ocast::fill metal6 $px2 [expr {$y - 0.82}] [expr {$x + $beyond}] [expr {$y + 0.82}]}
+        s {set x $position; set y [expr {$by1 - 0.81}]
+           ocast::fill metal6 [expr {$x - 0.82}] [expr {$y - 0.71}] [expr {$x + 0.82}] $py1}
+        n {set x $position; set y [expr {$by2 + 0.81}]
+           ocast::fill metal6 [expr {$x - 0.82}] $py2 [expr {$x + 0.82}] [expr {$y + 0.71}]}
+        w {set y $position; set x [expr {$bx1 - 0.81}]
+           ocast::fill metal6 [expr {$x - 0.71}] [expr {$y - 0.82}] $px1 [expr {$y + 0.82}]}
     }
     ocast::fill via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     ocast::via 4 $x $y
@@ -371,8 +339,7 @@ proc ocast::extent {leafcell} {
     return $outline
 }
 
-# Places a saved leaf with its origin at x y and records each port's layer
-# and point from the leaf's labels
+# Saved leaf placed at x y, each port's layer and point from its labels
 proc ocast::leaf {instance leafcell x y {orient N}} {
     set outline [ocast::extent $leafcell]
     box values 0 0 0 0

@@ -17,10 +17,10 @@ set pitch  0.8
 set margin 1.2
 
 set rows {
-    {resetA ocast_reset      timer   ocast_timer      resetB ocast_reset}
-    {legA   ocast_leg        divider ocast_vcm        legB   ocast_leg}
-    {opampA ocast_opamp      comp    ocast_comparator opampB ocast_opamp}
-    {senseA ocast_sense      caps    ocast_capacitors senseB ocast_sense}
+    {reset ocast_reset timer   ocast_timer}
+    {leg   ocast_leg   divider ocast_vcm}
+    {opamp ocast_opamp comp    ocast_comparator}
+    {sense ocast_sense caps    ocast_capacitors}
 }
 set channels {
     {avdd avss vcm {inma inmb} {outa outb} {platea plateb} rst pd pdb early}
@@ -38,14 +38,14 @@ foreach row $rows nets $channels index {0 1 2 3} {
     set base [expr {$base + $margin}]
 
     # Shared leaf centred on the axis, A at its left, B mirrored at its right
-    lassign $row nameA cellA middle cellM nameB cellB
+    lassign $row pair cellA middle cellM
     lassign [ocast::extent $cellM] x1 y1 x2 y2
     set half [expr {($x2 - $x1) / 2.0}]
     set top [expr {$base + $y2 - $y1}]
     ocast::leaf $middle $cellM [expr {-$x1 - $half}] [expr {$base - $y1}]
     lassign [ocast::extent $cellA] x1 y1 x2 y2
-    ocast::leaf $nameA $cellA [expr {-$half - $gap - $x2}] [expr {$base - $y1}]
-    ocast::leaf $nameB $cellB [expr {$half + $gap + $x2}] [expr {$base - $y1}] h
+    ocast::leaf ${pair}A $cellA [expr {-$half - $gap - $x2}] [expr {$base - $y1}]
+    ocast::leaf ${pair}B $cellA [expr {$half + $gap + $x2}] [expr {$base - $y1}] h
     set base [expr {max($top, $base + $y2 - $y1)}]
 }
 
@@ -53,29 +53,26 @@ foreach row $rows nets $channels index {0 1 2 3} {
 # Drops into the channel below each leaf
 # ----------------------------------------------------------------------------
 
+# Port and net of each drop, % standing for a or b in a pair's leaves
 set drops {
-    resetA  0 {avdd avdd avss avss vcm vcm inm inma out outa plate platea rst rst pd pd
-               early early}
-    resetB  0 {avdd avdd avss avss vcm vcm inm inmb out outb plate plateb rst rst pd pd
-               early early}
+    reset   0 {avdd avdd avss avss vcm vcm inm inm% out out% plate plate% rst rst pd pd early early}
     timer   0 {avdd avdd avss avss pdb pdb early early}
-    legA    1 {avdd avdd avss avss vcm vcm vg inma pulse up}
-    legB    1 {avdd avdd avss avss vcm vcm vg inmb pulse dn}
+    leg     1 {avdd avdd avss avss vcm vcm vg inm% pulse pulse%}
     divider 1 {avdd avdd avss avss pd pd pdb pdb vcm vcm}
-    opampA  2 {avdd avdd avss avss inp vcm inm inma out outa ibias iopa pd pd pdb pdb}
-    opampB  2 {avdd avdd avss avss inp vcm inm inmb out outb ibias iopb pd pd pdb pdb}
+    opamp   2 {avdd avdd avss avss inp vcm inm inm% out out% ibias iop% pd pd pdb pdb}
     comp    2 {avdd avdd avss avss inp senseb inm sensea strobe strobe dout dout}
-    senseA  3 {avss avss out outa sense sensea}
-    senseB  3 {avss avss out outb sense senseb}
+    sense   3 {avss avss out out% sense sense%}
     caps    3 {avss avss inma inma platea platea inmb inmb plateb plateb}
 }
-foreach {instance index ports} $drops {
-    foreach {port net} $ports {
-        lassign $ocast::pin($instance,$port) layer x y
-        set level $track($index,$net)
-        ocast::vwire metal4 $x $y $level
-        ocast::via 3 $x $level
-        lappend joint($index,$net) $x
+foreach {leaf index ports} $drops {
+    foreach instance [expr {[string match *%* $ports] ? [list ${leaf}A ${leaf}B] : $leaf}] {
+        set side [expr {$instance eq "${leaf}B" ? {pulse% dn % b} : {pulse% up % a}}]
+        foreach {port net} [string map $side $ports] {
+            lassign $ocast::pin($instance,$port) layer x y
+            ocast::vwire metal4 $x $y $track($index,$net)
+            ocast::via 3 $x $track($index,$net)
+            lappend joint($index,$net) $x
+        }
     }
 }
 
@@ -83,46 +80,26 @@ foreach {instance index ports} $drops {
 # Posts beyond both sides
 # ----------------------------------------------------------------------------
 
-set west 1e9
-set east -1e9
-foreach instance [lmap {name cell} [concat {*}$rows] {set name}] {
-    lassign [ocast::outline $instance] x1 y1 x2 y2
-    set west [expr {min($west, $x1 - 2.0)}]
-    set east [expr {max($east, $x2 + 2.0)}]
-}
-foreach side {west east} own {{inma outa platea sensea} {inmb outb plateb senseb}} {
-    set x [set $side]
-    foreach net [concat {avdd avss vcm pd pdb} $own] {
-        set levels {}
-        foreach key [array names track *,$net] {
-            lappend levels $track($key)
-            lappend joint($key) $x
-        }
-        ocast::column $x $levels
-        set x [expr {$side eq "west" ? $x - $pitch : $x + $pitch}]
+set edges [concat {*}[lmap key [array names ocast::pin *,ring] {lmap i {0 2} {lindex $ocast::pin($key) 0 $i}}]]
+foreach side {a b} step [list -$pitch $pitch] x [list [expr {[tcl::mathfunc::min {*}$edges] - 2.0}] \
+                                                      [expr {[tcl::mathfunc::max {*}$edges] + 2.0}]] {
+    foreach net [list avdd avss vcm pd pdb inm$side out$side plate$side sense$side] {
+        set keys [array names track *,$net]
+        foreach key $keys {lappend joint($key) $x}
+        ocast::column $x [lmap key $keys {set track($key)}]
+        set x [expr {$x + $step}]
     }
 }
 
-# A pair's tracks share a height, so A's must end left of B's
-foreach key [array names joint] {
-    lassign [split $key ,] index net
-    ocast::track $track($key) {*}$joint($key)
-}
-foreach {a b} {inma inmb outa outb platea plateb sensea senseb iopa iopb} {
-    foreach index {0 1 2 3} {
-        if {[info exists joint($index,$a)] && [info exists joint($index,$b)]
-            && [tcl::mathfunc::max {*}$joint($index,$a)] + 1.0 > [tcl::mathfunc::min {*}$joint($index,$b)]} {
-            error "ocast_core: tracks of $a and $b meet in channel $index"
-        }
-    }
-}
+# A pair's tracks share a height, A's left of B's, and LVS sees a short
+foreach key [array names joint] {ocast::track $track($key) {*}$joint($key)}
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
 # Each on its lowest track, at the track's west end
-foreach net {avdd avss up dn rst strobe pd pdb iopa iopb dout} {
+foreach net $ocast::ports {
     set key [lindex [lsort [array names joint *,$net]] 0]
     ocast::port $net metal3 [tcl::mathfunc::min {*}$joint($key)] $track($key)
 }

@@ -132,16 +132,22 @@ ss_cold and 0.41 fC at ff_hot.
 ## 3. Layout
 
 The core is drawn in Magic from the kit's device generators by
-layout/draw.tcl, which `make layout` runs. Each leaf has a short placement
-script in layout/cells/ that orders its devices in rows, and
-layout/lib.tcl reads the leaf's schematic, places the generated devices and
-wires every net on fixed metal3 tracks in the channels between rows, with
-metal4 spines joining the channels. The wiring follows the netlist and the
-rows as placed and makes no search. The two integrating capacitors stand
-side by side in common-centroid order, both legs are drawn alike with their
-eight segments as separate resistors joined in metal, and the two op-amps
-and the comparator inputs are mirrored about the core's axis. The core
-measures 137,065 um2. The figure shows it.
+layout/draw.tcl, which `make layout` runs. Each leaf has a script of its own
+in layout/cells/ that places every device and draws every wire at the
+coordinates it states, and layout/lib.tcl keeps only the device, via,
+wire, pin and label helpers. No script reads a schematic, assigns tracks or
+searches for a route. The Tcl scripts hold 988 lines together.
+
+The comparator's input pair stands in common-centroid order, inm inp inp
+inm on the left and its mirror on the right, and the two halves of the
+comparator, latch included, are mirror images about one axis and wired
+alike, each pair of mirrored tracks between static neighbours. Both op-amps,
+both legs and both reset leaves are one drawing each, placed mirrored about
+the core's axis, and the two integrating capacitors stand in common-centroid
+order. Devices take few, wide fingers where the matching allows, chosen from
+the schematic at every corner before drawing, so the macro extracts as
+469 PSP devices through ocast_analog (531 before). The core measures
+66,014 um2 (137,065 before). The figure shows it.
 
 ![OCAST core layout](doc/ocast_core.png)
 
