@@ -351,7 +351,37 @@ clean in DRC and LVS, and the core is clean as a whole. The following table
 gives each leaf's area and the layout figures of the comparator, all from
 the extracted layout in the same run.
 
-LEAF_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Leaf
+     - Area (um2)
+     - Layout figure (extracted)
+   * - ocast_opamp, two placed
+     - 2,578
+     - DC gain 73.1 dB at ff_hot, worst
+   * - ocast_comparator
+     - 2,472
+     - offset OFFSETS mV, decision DECISIONS ns at tt, ss_cold and ff_hot
+   * - ocast_sense, two placed
+     - 1,495
+     - time constant 16.6 to 24.1 ns
+   * - ocast_capacitors
+     - 12,285
+     - pair ratio 1.0002 at every corner
+   * - ocast_reset, two placed
+     - 2,251
+     - break before join 2.5 ns at ff_hot, worst
+   * - ocast_leg, two placed
+     - 2,051
+     - residual charge -0.70 fC at ff_hot, worst
+   * - ocast_vcm
+     - 2,927
+     - divider ratio 0.2843 to 0.2847
+   * - ocast_timer
+     - 2,072
+     - window 518 to 781 ns
 
 The comparator's input pair stands in common-centroid order and its two
 halves, latch included, are mirror images about one axis. Both op-amps,

@@ -390,7 +390,9 @@ delay cell and the cost of CI and stay open.
      - The input pair in common-centroid order and the two halves, latch
        included, mirrored about one axis, each pair of mirrored tracks
        between static neighbours. The comparator bench reads OFFSETS mV at
-       tt, ss_cold and ff_hot (CI run of CI_RUN, extracted).
+       tt, ss_cold and ff_hot (CI run of CI_RUN, extracted), and the model's
+       offset share at tt and +0.8 ns falls from -0.105 to -0.005 count
+       (signoff sim of the conversion, both drawings side by side).
      - project row comparator_offset, within 0.1 mV at every corner
    * - R39
      - Each gate finger extracts as a PSP device, 531 through ocast_analog.

@@ -114,20 +114,22 @@ one ended SIGNOFF PASS with DRC and LVS clean, with the figures below.
 
 | Configuration | Area (um2) | Row | Result (extracted) |
 |---|---|---|---|
-| ocast_opamp | 7,212 | opamp_dc_gain, at least 60 dB | 73.2 dB at ff_hot, worst |
-| ocast_comparator | 4,719 | comparator_decision, at most 20 ns | 19.1 ns at ff_hot, worst |
-| ocast_sense | 1,479 | sense_time_constant, 15 to 26 ns | 16.6 to 24.2 ns |
-| ocast_capacitors | 12,134 | cap_pair_ratio, 0.995 to 1.005 | 1.0002 to 1.0003 |
-| ocast_reset | 6,362 | reset_break_before_join, at least 1 ns | 5.2 ns at ff_hot, worst |
-| ocast_leg | 6,493 | leg_residual_charge, within 1 fC | -0.88 fC at ff_hot, worst |
-| ocast_vcm | 3,212 | vcm_divider_ratio, 0.28 to 0.29 | 0.2843 to 0.2847 |
-| ocast_timer | 8,764 | timer_window, 400 to 1000 ns | 531 to 812 ns |
-| ocast_core | 137,065 | core_reset_level, at most 5 mV | 0.15 mV, worst |
+| ocast_opamp | 2,578 | opamp_dc_gain, at least 60 dB | 73.1 dB at ff_hot, worst |
+| ocast_comparator | 2,472 | comparator_decision, at most 18.5 ns | 17.2 ns at ff_hot, worst |
+| ocast_sense | 1,495 | sense_time_constant, 15 to 26 ns | 16.6 to 24.1 ns |
+| ocast_capacitors | 12,285 | cap_pair_ratio, 0.995 to 1.005 | 1.0002 at every corner |
+| ocast_reset | 2,251 | reset_break_before_join, at least 1 ns | 2.5 ns at ff_hot, worst |
+| ocast_leg | 2,051 | leg_residual_charge, within 1 fC | -0.70 fC at ff_hot, worst |
+| ocast_vcm | 2,927 | vcm_divider_ratio, 0.28 to 0.29 | 0.2843 to 0.2847 |
+| ocast_timer | 2,072 | timer_window, 400 to 1000 ns | 518 to 781 ns |
+| ocast_core | 66,014 | core_reset_level, at most 5 mV | 0.15 mV, worst |
 
 The planted layout fault opamp_miller_plate (tests/faults) was caught by
 LVS in the ocast_opamp configuration. Outside CI, `signoff sim` of the leg
-bench on the drawn leg over 20 seeds read a residual of at most 0.35 fC at
-ss_cold and 0.41 fC at ff_hot.
+bench on the redrawn leg over 20 seeds at tt read residuals of 0.16 to
+0.38 fC, against 0.19 to 0.52 fC on the drawing before. The 20-seed runs at
+ss_cold and ff_hot, which read at most 0.35 and 0.41 fC on the drawing
+before, were not repeated on the redraw.
 
 ## 3. Layout
 
