@@ -59,15 +59,16 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 
 * Any XSPICE device makes ngspice cut the truncation tolerance trtol from 7
 * to 1 for the whole circuit, unless xtrtol sets it. The run keeps the path
-* bench's reltol 1e-4 with the trapezoidal rule and sets trtol 15, which
-* reads the same counts as trtol 7 and reltol 1e-5 in four fifths of the
-* time. At trtol 30 the loop lost its count (doc/failures.rst 2.18).
+* bench's reltol 1e-4 with the trapezoidal rule at ngspice's own trtol 7.
+* At trtol 15 the redrawn comparator's latch flipped inside 0.3 to 0.7 ns
+* steps and the run stopped there with a time step too small, and at 30 the
+* loop lost its count (doc/failures.rst 2.18 and 2.20).
 * The 1 TOhm shunt on every node ends a time step too small at iref, as in
 * the offset bench, and leaks 1 pA a volt.
 .options method=trap reltol=1e-4 rshunt=1e12
 
 .control
-set xtrtol=15
+set xtrtol=7
 tran 1n 8.25u 0 1n
 let i_avdd = i(vavdd)
 let clk1a = v(xdut.clk1a)

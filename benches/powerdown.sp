@@ -53,7 +53,7 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .options method=trap reltol=1e-4 rshunt=1e12
 
 .control
-set xtrtol=15
+set xtrtol=7
 tran 1n 10.3u 0 1n
 meas tran off_at when v(pd_in)=0.6 rise=1 td=1u
 let window_start = off_at + 1u

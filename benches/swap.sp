@@ -65,7 +65,7 @@ Aout   [c6_d c5_d c4_d c3_d c2_d c1_d c0_d ready_d rst_d pd_d] [count6 count5 co
 .options method=trap reltol=1e-4 rshunt=1e12
 
 .control
-set xtrtol=15
+set xtrtol=7
 tran 1n 17.05u 0 1n
 set wr_singlescale
 set wr_vecnames

@@ -21,10 +21,10 @@ RUNS      = ROOT / "build" / "sweeps"
 TIGHT     = "build/sweeps/tolerance.toml"
 
 # The conversion deck's own tolerance lines, and the ones ten times tighter
-# in reltol and half in trtol
+# in reltol at the same trtol
 CI_OPTIONS       = ".options method=trap reltol=1e-4 rshunt=1e12"
 TIGHT_OPTIONS    = ".options method=trap reltol=1e-5 rshunt=1e12"
-CI_TRUNCATION    = "set xtrtol=15"
+CI_TRUNCATION    = "set xtrtol=7"
 TIGHT_TRUNCATION = "set xtrtol=7"
 
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
