@@ -409,8 +409,12 @@ delay cell and the cost of CI and stay open.
        the redraw all 20 samples at tt ran to their end before it was
        taken (signoff sim at tt, mean -1.9 ps, sigma 13.6 ps, 3 sigma
        bound -42.8 ps), and CI runs them again. The stop under the 5 ns
-       cap stays open with the cap.
-     - offset row over 20 samples
+       cap stays open with the cap. The CI run of 7df0bd7 on the redraw
+       stopped the conversion at tt and zero skew and the wake bench at
+       ff_hot where the comparator's output latch flipped inside a long
+       step at trtol 15. The benches with the controller now run at
+       trtol 7, which ran both through (doc/failures.rst 2.20).
+     - offset row over 20 samples, count and wake rows at every corner
    * - R43
      - comparator_decision read 19.1 to 19.3 ns at ff_hot against 20 ns.
      - Moderate

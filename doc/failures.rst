@@ -876,3 +876,73 @@ rule with trtol 15.
 With these settings the CI run of 5d147b7 took 86 minutes on this machine,
 of which 74 minutes went to the macro's rows and 8 minutes to the planted
 faults, against the 80 minutes allowed. conversion_time stays pending.
+
+2.20 Latch flip inside a long trapezoidal step
+----------------------------------------------
+
+On the redraw of 1.21 two runs of the CI run of 7df0bd7 stopped with a time
+step too small and its cause unrecorded. The conversion at tt and zero skew
+stopped at 2.374 us and the wake bench at ff_hot at 14.886 us, 64 and
+76 ns after a clk1 edge, each while the comparator was deciding. A copy of the
+tt deck saved the comparator's nodes. Over the last four accepted steps,
+of 0.67 to 0.75 ns and then 0.39 and 0.29 ns, set rose to 0.71 V and set_b
+fell from 1.19 to 0.59 V through the output latch's threshold, and dout had
+begun to rise. Newton then failed at every step down to 1.25e-21 s with no
+node named, and an iteration limit of 50 instead of 10 stopped it at the
+same time. Under gear the same flip was taken in steps of 21 to 160 ps and
+dout rose in about 1 ns. The redraw extracts 6 fF on set_b and reset_b
+against 21 fF before, and the landed comparator's extraction in the same
+deck ran past the stop. Why Newton fails at a vanishing step was not
+found.
+
+The settings below were run on copies of the two stopped decks, up to
+eight runs side by side on the eight cores. The counts are read by the
+project's measure code from each run's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (reltol 1e-4 unless given)
+     - Conversion at tt and zero skew
+     - Wake at ff_hot
+   * - trapezoidal, trtol 15
+     - stopped at 2.374 us
+     - stopped at 14.886 us
+   * - trapezoidal, trtol 15, itl4 50
+     - stopped at 2.374 us
+     - not run
+   * - trapezoidal, trtol 15, xmu 0.4
+     - count 32, tau 967.5 ps, 418 s
+     - stopped at 2.886 us
+   * - trapezoidal, trtol 15, xmu 0.45
+     - not run
+     - first count 48
+   * - gear, trtol 15
+     - count 32, tau 968.5 ps, 579 s
+     - stopped by hand before its end
+   * - trapezoidal, trtol 7
+     - count 32, tau 972.5 ps, 500 s
+     - first count 44, 1,387 s
+   * - trapezoidal, trtol 15, xmu 0.4, reltol 1e-5
+     - count 32, tau 973.0 ps, 797 s
+     - not run
+   * - trapezoidal, trtol 7, reltol 1e-5
+     - count 32, tau 974.7 ps, 970 s
+     - not run
+
+The damping of xmu moved the wake's first count from 44 to 48 and its tau
+0.7 % from the tight run, and gear read tau 0.6 % short. The trapezoidal
+rule at trtol 7 ran both decks through, read the wake's first count as the
+CI run of 5d147b7 did, and kept tau within 0.23 % of the tight run. Its
+83 dout bits at zero skew matched the tight run's, and the outputs read
+2 ns before each clk1 edge differed from it by at most 0.20 mV. The
+conversion, wake, swap and power-down benches, which hold the controller,
+now run at trtol 7. The offset and start-up benches hold no XSPICE device
+and keep trtol 15, since the offset bench's 20 samples at tt ran through
+on the redraw. A deck of the extracted comparator alone, strobed 1,000
+times at trtol 15 with inputs 0.05 to 8 mV apart, also ran through.
+A conversion at tt and +0.8 ns took 676 s at trtol 7 against 617 s for
+the landed drawing at its trtol 15, run side by side on this machine (eight
+cores sharing 32 MiB of last-level cache), both counting 58. At trtol 7 for both,
+again side by side, it took 651 s against 727 s, since the redraw carries
+469 PSP devices against 531.

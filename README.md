@@ -180,9 +180,9 @@ bench's decision delay reached 20.3 to 23.2 ns at three crossings, which is
 listed in signoff/pending. Over 20 seeds at tt the path bench read tau from
 961 to 990 ps (sigma 8.3 ps) with a direct skew sigma of 5.4 ps, and the
 comparator an offset of 0.61 mV mean and 0.40 mV sigma. At tt the
-conversions at minus and plus 0.8 ns counted 6 and 58 both at the CI
-tolerance (reltol 1e-4, trtol 15) and at reltol 1e-5 with trtol 7, with tau
-0.47 and 0.23 % apart.
+conversions at minus and plus 0.8 ns counted 6 and 58 both at reltol 1e-4
+with trtol 15, the CI tolerance of that run, and at reltol 1e-5 with
+trtol 7, with tau 0.47 and 0.23 % apart.
 
 ## 5. Use
 
