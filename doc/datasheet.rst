@@ -104,7 +104,7 @@ of clk1 (100 ns at 10 MHz).
      - 200 to 300 ns
 
 Release to ready reads 7.96 us at tt, ss_cold and ff_hot on transistors
-(wake bench, row wake_ready, CI run of 5d147b7), against 8.5 us.
+(wake bench, row wake_ready, CI run of 9148e9c), against 8.5 us.
 
 3.2 Wake-up procedure
 ---------------------
@@ -142,14 +142,14 @@ count at skew 0.8 tau and mirrored at -0.8 tau. The rest of the error is
 the circuit's own share, which the model splits into its terms (section 6).
 The figure shows the count error against skew from the model at each
 corner, with the transistor conversions as markers. doc/plots.py drew it
-from the conversions and the model_inl runs of the CI run of 5d147b7.
+from the conversions and the model_inl runs of the CI run of 9148e9c.
 
 .. image:: count_skew.png
 
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of 5d147b7. The core
+Every figure in this section comes from the CI run of 9148e9c. The core
 (both integrators with their legs and reset switches, the divider and the
 comparator) is simulated from its extracted layout, and the other blocks
 from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -166,17 +166,17 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - Origin
    * - Count error, plus and minus 0.8 ns and zero
      - tt
-     - +0.40, 0.00, -0.43 count
+     - +0.30, 0.00, -0.41 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ss_cold
-     - +0.86, 0.00, -1.04 count
+     - +0.99, 0.00, -1.12 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ff_hot
-     - +0.20, 0.00, -1.27 count
+     - +1.17, 0.00, -1.26 count
      - within 1.5
      - extracted
    * - Model count minus transistor count, five typical skews
@@ -186,12 +186,12 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - model, extracted
    * - Circuit share of the count error, plus and minus 0.8 ns
      - every corner
-     - -0.175 to +0.010 count
+     - -0.195 to +0.260 count
      - within 0.6 (project)
      - model
    * - Analog supply current, converting
      - tt, 10 MHz, zero skew
-     - 111.6 uA
+     - 107.7 uA
      - at most 130 uA
      - extracted
    * - Analog supply current, power-down
@@ -206,7 +206,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - extracted
    * - Op-amp phase margin with its integrator load
      - worst corner
-     - 65.3 degrees (ff_hot)
+     - 67.8 degrees (ff_hot)
      - at least 50
      - extracted
    * - Counts with the clocks exchanged, summed
@@ -217,7 +217,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 
 The figure shows the avdd current of one conversion at tt and zero skew,
 averaged over each clock, through power-down, reset and counting
-(doc/plots.py, CI run of 5d147b7, extracted core).
+(doc/plots.py, CI run of 9148e9c, extracted core).
 
 .. image:: supply_current.png
 
@@ -243,7 +243,7 @@ prints the model's count, its gap to the transistors, and each circuit
 term's share of the count error. A share is the model's mean count over
 one code width of skew with every term, less the same mean without that
 term, so it is a continuous figure. The shares at plus 0.8 ns are listed
-in the following table, in counts (CI run of 5d147b7, extracted core).
+in the following table, in counts (CI run of 9148e9c, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -255,63 +255,67 @@ in the following table, in counts (CI run of 5d147b7, extracted core).
      - ff_hot
    * - Path tau, tau1 against tau2
      - 0.000
-     - 0.000
+     - +0.005
      - +0.015
    * - Direct skew between the paths
      - -0.010
-     - -0.015
+     - -0.010
      - -0.005
    * - Detector overlap, up against down
      - +0.035
-     - +0.040
+     - +0.045
      - +0.025
    * - Leg curvature and virtual-ground bump
+     - -0.075
      - -0.050
-     - -0.070
-     - -0.105
+     - -0.230
    * - Integrator leak and rest current
-     - +0.015
-     - +0.010
+     - 0.000
      - +0.005
+     - 0.000
    * - Comparator offset
-     - -0.105
-     - -0.085
-     - -0.125
+     - -0.005
+     - -0.005
+     - -0.005
    * - Comparator dead band
-     - +0.015
-     - +0.010
+     - 0.000
      - +0.005
+     - 0.000
    * - Finite op-amp gain, leg mismatch
      - 0.000
      - 0.000
      - 0.000
    * - Circuit share, all terms together
-     - -0.110
-     - -0.095
-     - -0.175
+     - -0.045
+     - -0.010
+     - -0.195
    * - End state of the loop at this skew
-     - -0.343
-     - +0.006
-     - -0.187
+     - -0.342
+     - +0.007
+     - -0.190
    * - Model count, transistor count
      - 58, 58
-     - 57, 57
+     - 58, 57
      - 59, 58
 
 At the five typical skews the model counts 6, 19, 32, 45 and 58, as the
-transistors do, and the circuit share stays within 0.18 count at plus and
-minus 0.8 ns at every corner against the project's 0.6 count bound. At
-ss_cold and +0.8 ns the ideal loop sits 0.09 code above a transition, so
-the circuit's -0.095 count moves the count from 58 to 57, an error of
--1.04. At ff_hot and +0.8 ns the model counts 59 and the transistors 58,
-an error of -1.27. There the integrators take about 4 % more down charge
-for each up charge than the block simulations give, worth about -0.2
-count, which the model does not yet carry (see the end of this section).
+transistors do, and the circuit share stays within 0.26 count at plus and
+minus 0.8 ns at every corner against the project's 0.6 count bound. With
+the redrawn comparator its offset share is 0.005 count at every corner,
+against 0.085 to 0.125 count on the drawing before. At ss_cold and
++0.8 ns the ideal count is 58.12, just above a transition, and the model
+counts 58 where the transistors count 57, an error of -1.12. At ff_hot and
++0.8 ns the model counts 59 and the transistors 58, an error of -1.26.
+There the integrators take about 4 % more down charge for each up charge
+than the block simulations give, worth about -0.2 count, which the model
+does not yet carry (see the end of this section). At -0.8 ns the model
+counts one less than the transistors at ss_cold and ff_hot (6 against 7
+and 5 against 6).
 
 The model's INL over plus and minus 0.9 ns, taken at the code transitions
-against the line through the first and last, is 0.028, 0.084 and 0.042
+against the line through the first and last, is 0.083, 0.063 and 0.154
 count at tt, ss_cold and ff_hot against the 0.5 count stretch bound
-(model_inl bench, CI run of 5d147b7). Its count at
+(model_inl bench, CI run of 9148e9c). Its count at
 zero skew is 32 at every corner. The figure shows the INL at each code.
 
 .. image:: model_inl.png
@@ -319,10 +323,10 @@ zero skew is 32 at every corner. The figure shows the INL at each code.
 Integrator noise is estimated from .noise of one integrator between pulses
 (noise bench), since ngspice's devices are silent in transient and it has
 no periodic noise analysis. The noise at one comparator input, integrated
-from 10 kHz to 1 GHz, reads 183, 148 and 219 uV rms at tt, ss_cold and
+from 10 kHz to 1 GHz, reads 180, 146 and 215 uV rms at tt, ss_cold and
 ff_hot. Taken as independent on both inputs and referred through the leg's
-step, this is an input noise of about 110, 120 and 94 ps rms on each decision
-(CI run of 5d147b7), or 0.05 to 0.06 count on the conversion's end state.
+step, this is an input noise of about 105, 115 and 92 ps rms on each decision
+(CI run of 9148e9c), or 0.05 to 0.06 count on the conversion's end state.
 The estimate does not cancel vcm's share, which is common to both inputs.
 
 The model does not yet carry three effects seen in block simulations: the
@@ -330,26 +334,26 @@ tau of each path follows its select pattern, the comparator reads the
 integrators through its sense networks before they have fully settled, and
 each dout edge leaves about 0.2 mV on the sense inputs. Together they are
 estimated at up to 0.2 count, and they are the likely cause of the model's
-one-count gaps at ss_cold (-0.8 ns) and ff_hot (+0.8 ns).
+one-count gaps at ss_cold and ff_hot.
 
 7. Zero-skew offset
 ===================
 
 The zero-skew offset is the skew at which the integrators' net charge over
 16 clocks is zero, with the bit alternating. Over 20 fixed-seed mismatch
-samples at tt it reads a mean of -2.2 ps and a sigma of 14.6 ps, so
-|mean| + 3 sigma is 46.1 ps against the 50 ps limit (offset bench, CI run of
-5d147b7, extracted core). The samples lie between -29.2 and +18.3 ps. The
+samples at tt it reads a mean of -1.8 ps and a sigma of 13.5 ps, so
+|mean| + 3 sigma is 42.3 ps against the 50 ps limit (offset bench, CI run of
+9148e9c, extracted core). The samples lie between -21.3 and +27.2 ps. The
 macro has no trim.
 
 8. Layout
 =========
 
 The core is drawn in Magic from the kit's device generators and measures
-66,014 um2 on its extracted layout (CI run of CI_RUN). Its eight leaves are
+66,014 um2 on its extracted layout (CI run of 9148e9c). Its eight leaves are
 clean in DRC and LVS, and the core is clean as a whole. The following table
-gives each leaf's area and the layout figures of the comparator, all from
-the extracted layout in the same run.
+gives each leaf's area and the figures of its own rows, all from the
+extracted layout in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +367,8 @@ the extracted layout in the same run.
      - DC gain 73.1 dB at ff_hot, worst
    * - ocast_comparator
      - 2,472
-     - offset OFFSETS mV, decision DECISIONS ns at tt, ss_cold and ff_hot
+     - offset +0.019, +0.013 and +0.023 mV and decision 13.9, 16.0 and
+       17.2 ns at tt, ss_cold and ff_hot
    * - ocast_sense, two placed
      - 1,495
      - time constant 16.6 to 24.1 ns
@@ -388,7 +393,8 @@ halves, latch included, are mirror images about one axis. Both op-amps,
 both legs and both reset leaves are one drawing each, placed mirrored about
 the core's axis, and the two integrating capacitors stand side by side in
 common-centroid order. The macro extracts as 469 PSP devices through
-ocast_analog, bench fixtures left out.
+ocast_analog, bench fixtures left out (conversion bench, CI run of
+9148e9c).
 
 .. image:: ocast_core.png
 
@@ -402,7 +408,7 @@ held through ready, restarts before ready falls and rst_n at 28 points,
 and reads 0 mismatches over 44,292 compared clock edges in 256 cases. A
 reset test starts three controllers from unknown state and finds no
 unknown output after reset (logic and logic_reset benches, CI run of
-5d147b7). Two behaviours are worth noting
+9148e9c). Two behaviours are worth noting
 for firmware. A start pulse that spans exactly one rising edge of clk1
 releases power-down for one clock and powers down again. A pulse on rst_n
 while start is held starts a new conversion.
@@ -410,7 +416,7 @@ while start is held starts a new conversion.
 The stock OpenROAD flow places and routes the controller at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 %
 derate. The results are listed in the following table (flow bench, CI run
-of 5d147b7).
+of 9148e9c).
 
 .. list-table::
    :header-rows: 1
@@ -441,5 +447,5 @@ starving device's bias and the bias recovers over about 100 ns. With clk1
 at 40 % and clk2 at 60 % duty the two paths' tau differ by 34 to 54 ps at
 the three corners, which offsets the count by 16 times that gap over tau.
 The first count after release then errs by -1.65 count at ff_hot (wake
-bench, CI run of 5d147b7), against 1.5. This row stands unmet in the
+bench, CI run of 9148e9c), against 1.5. This row stands unmet in the
 pending list until the delay cell is redesigned.

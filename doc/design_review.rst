@@ -318,7 +318,7 @@ specification and signoff's rules. Each case is listed with its outcome.
        wires at coordinates it states, and layout/lib.tcl keeps only
        device, via, wire, pin and label helpers. The comparator's halves are
        mirror images wired alike, and the core measures 66,014 um2
-       against 137,065 (CI run of CI_RUN).
+       against 137,065 (CI run of 9148e9c).
      - DRC and LVS of every leaf and of the core; comparator_offset; the
        extracted rows
    * - R28
@@ -389,17 +389,19 @@ delay cell and the cost of CI and stay open.
      - Serious
      - The input pair in common-centroid order and the two halves, latch
        included, mirrored about one axis, each pair of mirrored tracks
-       between static neighbours. The comparator bench reads OFFSETS mV at
-       tt, ss_cold and ff_hot (CI run of CI_RUN, extracted), and the model's
+       between static neighbours. The comparator bench reads +0.019, +0.013 and +0.023 mV at
+       tt, ss_cold and ff_hot (CI run of 9148e9c, extracted), and the model's
        offset share at tt and +0.8 ns falls from -0.105 to -0.005 count
-       (signoff sim of the conversion, both drawings side by side).
+       (signoff sim of the conversion, both drawings side by side). It
+       reads -0.005 count at every corner in the same CI run.
      - project row comparator_offset, within 0.1 mV at every corner
    * - R39
      - Each gate finger extracts as a PSP device, 531 through ocast_analog.
      - Serious
      - The comparator's pair devices at two fingers of 8 um, the op-amp's
        input pair and output device at two fingers, the output sink kept
-       at four. The macro extracts as 469 PSP devices.
+       at four. The macro extracts as 469 PSP devices (conversion bench,
+       CI run of 9148e9c).
      - conversion bench (psp_devices); tests/test_blocks.py
    * - R42
      - The drawing of doc/failures.rst 1.19 stopped offset sample 1 at
@@ -413,14 +415,16 @@ delay cell and the cost of CI and stay open.
        stopped the conversion at tt and zero skew and the wake bench at
        ff_hot where the comparator's output latch flipped inside a long
        step at trtol 15. The benches with the controller now run at
-       trtol 7, which ran both through (doc/failures.rst 2.20).
+       trtol 7, which ran both through (doc/failures.rst 2.20), as it
+       ran every conversion, wake, swap and power-down run of the CI run
+       of 9148e9c.
      - offset row over 20 samples, count and wake rows at every corner
    * - R43
      - comparator_decision read 19.1 to 19.3 ns at ff_hot against 20 ns.
      - Moderate
      - The row's bound is 18.5 ns, and the fingers were chosen on the
-       schematic before drawing. The redraw decides in DECISIONS ns at tt,
-       ss_cold and ff_hot (CI run of CI_RUN, extracted).
+       schematic before drawing. The redraw decides in 13.9, 16.0 and 17.2 ns at tt,
+       ss_cold and ff_hot (CI run of 9148e9c, extracted).
      - comparator_decision, at most 18.5 ns at every corner
    * - R44
      - The layout line budget counted the Python steps.

@@ -884,10 +884,10 @@ On the redraw of 1.21 two runs of the CI run of 7df0bd7 stopped with a time
 step too small and its cause unrecorded. The conversion at tt and zero skew
 stopped at 2.374 us and the wake bench at ff_hot at 14.886 us, 64 and
 76 ns after a clk1 edge, each while the comparator was deciding. A copy of the
-tt deck saved the comparator's nodes. Over the last four accepted steps,
-of 0.67 to 0.75 ns and then 0.39 and 0.29 ns, set rose to 0.71 V and set_b
-fell from 1.19 to 0.59 V through the output latch's threshold, and dout had
-begun to rise. Newton then failed at every step down to 1.25e-21 s with no
+tt deck saved the comparator's nodes. Over the last six accepted steps,
+four of 0.67 to 0.75 ns and then 0.39 and 0.29 ns, set rose from 0.40 to
+0.71 V and set_b fell from 1.20 to 0.59 V through the output latch's
+threshold, and dout had begun to rise. Newton then failed at every step down to 1.25e-21 s with no
 node named, and an iteration limit of 50 instead of 10 stopped it at the
 same time. Under gear the same flip was taken in steps of 21 to 160 ps and
 dout rose in about 1 ns. The redraw extracts 6 fF on set_b and reset_b
@@ -930,19 +930,23 @@ project's measure code from each run's table.
      - count 32, tau 974.7 ps, 970 s
      - not run
 
-The damping of xmu moved the wake's first count from 44 to 48 and its tau
-0.7 % from the tight run, and gear read tau 0.6 % short. The trapezoidal
-rule at trtol 7 ran both decks through, read the wake's first count as the
-CI run of 5d147b7 did, and kept tau within 0.23 % of the tight run. Its
-83 dout bits at zero skew matched the tight run's, and the outputs read
-2 ns before each clk1 edge differed from it by at most 0.20 mV. The
-conversion, wake, swap and power-down benches, which hold the controller,
-now run at trtol 7. The offset and start-up benches hold no XSPICE device
-and keep trtol 15, since the offset bench's 20 samples at tt ran through
-on the redraw. A deck of the extracted comparator alone, strobed 1,000
-times at trtol 15 with inputs 0.05 to 8 mV apart, also ran through.
-A conversion at tt and +0.8 ns took 676 s at trtol 7 against 617 s for
-the landed drawing at its trtol 15, run side by side on this machine (eight
-cores sharing 32 MiB of last-level cache), both counting 58. At trtol 7 for both,
-again side by side, it took 651 s against 727 s, since the redraw carries
-469 PSP devices against 531.
+With xmu 0.45 the wake's first count moved from 44 to 48, and with xmu
+0.4 the conversion's tau read 0.7 % short of the tight run, so the damping
+is not used. Gear read tau 0.6 % short. The trapezoidal rule at trtol 7 ran
+both decks through, read the wake's first count as the CI run of 5d147b7
+did, and kept tau within 0.23 % of the tight run. Its 83 dout bits at zero
+skew matched the tight run's, and the outputs read 2 ns before each clk1
+edge differed from it by at most 0.20 mV. The conversion, wake, swap and
+power-down benches, which hold the controller, now run at trtol 7. The
+offset and start-up benches hold no XSPICE device and keep trtol 15, since
+the offset bench's 20 samples at tt ran through on the redraw. A deck of
+the extracted comparator alone, strobed 1,000 times at trtol 15 with inputs
+0.05 to 8 mV apart, also ran through.
+
+A conversion at tt and +0.8 ns took 676 s at trtol 7 against 617 s for the
+landed drawing at its trtol 15, run side by side on eight cores sharing
+32 MiB of last-level cache, both counting 58. With both at trtol 7, again
+side by side, it took 651 s against 727 s, since the redraw carries 469 PSP
+devices against 531. The CI run of 9148e9c then ran every conversion, wake,
+swap and power-down run through at trtol 7 and took 45 minutes on the same
+machine.

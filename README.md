@@ -52,8 +52,8 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 ## 2. Results
 
 The table lists the figures of the sign-off run of this design, `.ci/run`
-on a clean clone of commit 5d147b7, which took 86 minutes on eight cores
-sharing 8 MiB of last-level cache and ended SIGNOFF OPEN with wake_count
+on a clean clone of commit 9148e9c, which took 45 minutes on eight cores
+sharing 32 MiB of last-level cache and ended SIGNOFF OPEN with wake_count
 alone unmet. Each conversion ran the model's block simulations beside it.
 Every bench that holds the core simulates the extraction of its eight drawn
 leaves (op-amp, leg, reset switches, capacitor pair, sense networks,
@@ -64,23 +64,24 @@ Those figures are marked extracted. Counts are count errors against
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
-| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.40, +0.14, 0.00, -0.15, -0.43 | met |
-| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.40 to -0.43, ss_cold +0.86 to -1.04, ff_hot +0.20 to -1.27 | met |
+| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.30, +0.13, 0.00, -0.15, -0.41 | met |
+| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.30 to -0.41, ss_cold +0.99 to -1.12, ff_hot +1.17 to -1.26 | met |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -46.1 ps, samples from -29.2 to +18.3 ps, mean -2.2 ps, sigma 14.6 ps | met |
-| supply_current | at most 130 uA | tt | 111.6 uA | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -42.3 ps, samples from -21.3 to +27.2 ps, mean -1.8 ps, sigma 13.5 ps | met |
+| supply_current | at most 130 uA | tt | 107.7 uA | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.786 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
 | wake_ready | at most 8.5 us | all | 7.96 us | met |
-| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.19, ss_cold -1.07, ff_hot -1.65 | unmet at ff_hot, pending (tau follows the clock duty) |
-| opamp_pm | at least 50 degrees | all | tt 76.6, ss_cold 87.2, ff_hot 65.3 | met |
-| startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.60 | met |
-| leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.50 fC | met |
-| leg_pulse_min (own row) | at least 200 ps | all | tt 353, ss_cold 591, ff_hot 238 | met |
+| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.20, ss_cold -0.08, ff_hot -1.65 | unmet at ff_hot, pending (tau follows the clock duty) |
+| opamp_pm | at least 50 degrees | all | tt 78.8, ss_cold 88.2, ff_hot 67.8 | met |
+| startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.50 | met |
+| leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.37 fC | met |
+| leg_pulse_min (own row) | at least 200 ps | all | tt 353, ss_cold 592, ff_hot 238 | met |
 | model_agreement | within 1 count | tt, five skews | count_gap 0 at every skew (model 6, 19, 32, 45, 58) | met |
-| circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt -0.05 and -0.11, ss_cold -0.01 and -0.10, ff_hot +0.01 and -0.18 (model) | met |
+| comparator_offset (own row) | within 0.1 mV | all | tt +0.019, ss_cold +0.013, ff_hot +0.023 mV | met |
+| circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt +0.10 and -0.05, ss_cold +0.08 and -0.01, ff_hot +0.26 and -0.20 (model) | met |
 | model_zero (own row) | 31 to 33 | all | 32 at every corner (model) | met |
-| model_inl (stretch) | at most 0.5 count | all | tt 0.028, ss_cold 0.084, ff_hot 0.042 (model) | met |
+| model_inl (stretch) | at most 0.5 count | all | tt 0.083, ss_cold 0.063, ff_hot 0.154 (model) | met |
 | logic_bench | 0 failures | one | 0 over 44,292 clock edges | met |
 | logic_reset | 0 unknown outputs | one | 0 | met |
 | flow_violations | 0 | slow and fast | 0 (density rules left to chip assembly) | met |
@@ -90,14 +91,15 @@ Those figures are marked extracted. Counts are count errors against
 In the same run the planted circuit fault bias_clamp_phase (tests/faults)
 was caught by startup_settle at 3.10 us at every corner, the detector fault
 pfd_up_stage by model_zero with the model's count at zero skew moved to 35
-at tt and ff_hot and 37 at ss_cold, and the controller fault
+at tt, 36 at ss_cold and 34 at ff_hot, and the controller fault
 ctrl_settle_short by logic_bench with 24,180 failures. Over the run tau
-read 969 to 976 ps at tt, 983 to 991 ps at ss_cold and 939 to 941 ps at
-ff_hot, the lowest integrator output was 0.166 V (ss_cold, zero skew), and
-the counts at plus and minus 0.8 ns were 6 and 58 at tt, 7 and 57 at
-ss_cold and 5 and 58 at ff_hot. The model counted 6 against 7 at ss_cold
-and -0.8 ns and 59 against 58 at ff_hot and +0.8 ns, where count_gap is
-printed and gates nothing.
+read 970 to 975 ps at tt, 982 to 987 ps at ss_cold and 937 to 943 ps at
+ff_hot, the lowest integrator output was 0.168 V (ss_cold, zero skew), and
+the counts at minus and plus 0.8 ns were 6 and 58 at tt, 7 and 57 at
+ss_cold and 6 and 58 at ff_hot. The model counted 6 against 7 at ss_cold
+and -0.8 ns, 5 against 6 at ff_hot and -0.8 ns and 59 against 58 at ff_hot
+and +0.8 ns, where count_gap is printed and gates nothing. Every
+conversion printed 469 PSP devices in the extracted macro.
 
 The wake_count row misses at ff_hot because the delay cells' tau follows
 the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
@@ -149,7 +151,8 @@ the core's axis, and the two integrating capacitors stand in common-centroid
 order. Devices take few, wide fingers where the matching allows, chosen from
 the schematic at every corner before drawing, so the macro extracts as
 469 PSP devices through ocast_analog (531 before). The core measures
-66,014 um2 (137,065 before). The figure shows it.
+66,014 um2 (137,065 before), both in the CI run of 9148e9c. The figure
+shows it.
 
 ![OCAST core layout](doc/ocast_core.png)
 
