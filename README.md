@@ -219,7 +219,11 @@ build/venv/bin/python doc/plots.py build/signoff/ocast/spec
 
 `.ci/run` installs what the build and the tests need (pytest, numpy and
 matplotlib in a virtual environment, and the Debian packages make and
-python3-venv), builds the controller from source and runs `make test`.
+python3-venv), builds the controller from source and runs `make test`. It
+ends with the wall time of every configuration, check and bench, the block
+runs of the command benches counted apart, read from signoff's run folders
+by python/run_times.py, and the whole run's time with the machine's cores
+and last-level cache.
 
 ## 6. Files
 
@@ -232,7 +236,7 @@ python3-venv), builds the controller from source and runs `make test`.
 | flow/ | OpenROAD flow settings, constraints and script for the controller |
 | layout/ | drawing scripts of the core, its leaves and the GDS steps |
 | sweeps/ | sweep recorder, crossings and the recorded results |
-| python/ | loop model, its block simulations, the command benches and the waveform measurements |
+| python/ | loop model, its block simulations, the command benches, the waveform measurements and the run-time table |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the model, the measurements and the flow script, with their cases and planted faults |
 | doc/ | datasheet, its plot script and plots, design review and design failures |
