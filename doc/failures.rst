@@ -321,6 +321,52 @@ current by 38 % lengthened tau by only 22 %, because the kick sets much of
 the current. A dummy split between the input and the output cut the kick
 but loaded the output, and tau moved by -15 % between 1.08 and 1.32 V.
 
+A fifth cell, with the dummy driven by an inverter pair of its own, was
+sized on the path bench and is not in the circuit yet. It keeps the fourth
+cell's rails on every terminal, drops the node capacitor and the resistor
+share (XC2, XM4, XR1 and XR2), and makes the dummy equal to the starving
+device. Every other device keeps the present cell's size. The changed and
+added devices are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Device
+     - Size
+     - Role
+   * - XM13, PMOS
+     - 0.5 um by 0.13 um
+     - foot to avdd while in is low
+   * - XM14, XM15
+     - 1 and 0.5 um by 0.13 um
+     - dummy driver's input stage, small input load
+   * - XM16, XM17
+     - 4 um in two fingers and 2 um, by 0.13 um
+     - drive the dummy's channel
+   * - XM10, NMOS dummy
+     - 6 um by 4 um, channel on the driven node
+     - equal to the starving device XM8
+   * - XM5, mirror diode
+     - 1.55 um by 11 um
+     - sets tau (1.3 um gave 905 ps and 1.45 um 972 ps at tt)
+
+On the schematic of the paths it reads tau 1018, 1065 and 995 ps and a
+duty gap of -0.22, -0.96 and -1.15 ps at tt, ss_cold and ff_hot (signoff
+sim of the path bench), and 1019.6 ps with a gap of -0.30 ps at tt at
+reltol 1e-5. Over seeds 1 to 20 at tt the sigma of skew_ps minus half of
+tau_gap_ps reads 6.21 ps against 7.55 ps for the present cell, and the
+direct skew sigma falls from 5.39 to 3.73 ps. The two cells hold different
+devices, so the draws of one seed are not matched device for device. The
+bias settles in 0.40 us and startup_settle reads 0.598 us at tt. Before
+each rising edge nbias reads 0.5665 V after the 40 % and the 60 % low
+phase alike. At the rising edge the node rises to about 1.75 V for about
+0.3 ns as the starving device's channel forms, which forward-biases the
+reset device's drain junction a little and carries part of tau. Whether a
+non-quasi-static model keeps that was not run. The supply sweep at one
+process, the tighter tolerance at ss_cold and ff_hot, and the power-down,
+wake, offset and conversion benches are not run on this cell.
+
 1.19 Fewer fingers in the comparator and op-amp, not taken
 ----------------------------------------------------------
 
