@@ -20,12 +20,11 @@ CROSSINGS = "sweeps/crossings.toml"
 RUNS      = ROOT / "build" / "sweeps"
 TIGHT     = "build/sweeps/tolerance.toml"
 
-# The conversion deck's own tolerance lines, and the ones ten times tighter
-# in reltol at the same trtol
+# The conversion deck's own tolerance lines, and reltol ten times tighter.
+# The deck already runs at trtol 7, which the tight run keeps.
 CI_OPTIONS       = ".options method=trap reltol=1e-4 rshunt=1e12"
 TIGHT_OPTIONS    = ".options method=trap reltol=1e-5 rshunt=1e12"
 CI_TRUNCATION    = "set xtrtol=7"
-TIGHT_TRUNCATION = "set xtrtol=7"
 
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
 CROSSED   = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ss_cold_fast_passives", "ff_hot_slow_passives"]
@@ -113,7 +112,6 @@ def write_tight():
     if deck.count(CI_OPTIONS) != 1 or deck.count(CI_TRUNCATION) != 1:
         raise SystemExit("benches/conversion.sp: the tolerance lines are not the expected ones")
     deck = deck.replace(CI_OPTIONS, TIGHT_OPTIONS)
-    deck = deck.replace(CI_TRUNCATION, TIGHT_TRUNCATION)
     deck = deck.replace(".include blocks.spice", ".include ../../../benches/blocks.spice")
     folder = RUNS / "tolerance"
     folder.mkdir(parents=True, exist_ok=True)
