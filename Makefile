@@ -94,7 +94,7 @@ bench: build
 # ----------------------------------------------------------------------------
 
 # Each writes its section of sweeps/results.md, failures included.
-SWEEPS := crossings corners mismatch seeds tolerance
+SWEEPS := crossings corners mismatch offset seeds tolerance
 
 sweeps: $(addprefix sweep-,$(SWEEPS))
 

@@ -14,9 +14,12 @@ OCAST overlap bench: shortest pulse the detector gives a leg
 * Supplies
 * ----------------------------------------------------------------------------
 
-Vavdd   avdd   0   {vdd}
-Vclock  drive  0   {vdd}
-Vcm     vcm    0   {0.3 * vdd}
+* The supplies rise from zero over 2 ns, so the operating point is the
+* trivial one. With mismatch at ss_cold, four of 20 samples failed their
+* operating point with the supplies already up.
+Vavdd   avdd   0   PWL(0 0 2n {vdd})
+Vclock  drive  0   PWL(0 0 2n {vdd})
+Vcm     vcm    0   PWL(0 0 2n {0.3 * vdd})
 Vhold   hold   0   0
 
 * ----------------------------------------------------------------------------
@@ -52,8 +55,11 @@ save v(up) v(dn) v(avdd)
 tran 2p 200n 0 0.1n
 meas tran supply find v(avdd) at=100n
 let half=supply/2
-meas tran up_s trig v(up) val=half rise=2 targ v(up) val=half fall=2
-meas tran dn_s trig v(dn) val=half rise=2 targ v(dn) val=half fall=2
+* Edges are counted from 105 ns, after the first clock. A flip-flop that
+* comes out of the ramp set gives no first pulse, and a count from the start
+* of the run would then read the wrong clock or none.
+meas tran up_s trig v(up) val=half td=105n rise=1 targ v(up) val=half td=105n fall=1
+meas tran dn_s trig v(dn) val=half td=105n rise=1 targ v(dn) val=half td=105n fall=1
 let up_ps=up_s*1e12
 let dn_ps=dn_s*1e12
 let overlap_ps=up_ps

@@ -10,6 +10,11 @@
 
 * The arm latch sets while the input is low and clears on reset, so after a
 * reset the flip-flop waits for a new rising edge.
+
+* The devices that time the edges, from the input to up rising, are wide
+* for matching. At 0.5 um the set NAND alone gave the up and down widths a
+* spread of about 9 ps at ss_cold, where the gates are slow (overlap bench,
+* 20 seeds). The arm latch and the qb side hold states only and stay small.
 XM1   arm_a    a        avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ arm latch
 XM2   arm_a    armb_a   avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM3   arm_a    a        stack1_a avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -21,13 +26,13 @@ XM8   stack2_a arm_a    avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 XM9   set_a    a        avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ set on the rising edge
 XM10  set_a    arm_a    avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XM11  set_a    a        stack3_a avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XM12  stack3_a arm_a    avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XM11  set_a    a        stack3_a avss  sg13_lv_nmos w=3u    l=0.13u ng=1   $ 3 um: set delay spread at ss_cold
+XM12  stack3_a arm_a    avss     avss  sg13_lv_nmos w=3u    l=0.13u ng=1   $ as XM11
 
-XM13  q_a      set_a    avdd     avdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1   $ output latch
-XM14  q_a      qb_a     avdd     avdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1
-XM15  q_a      set_a    stack4_a avss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
-XM16  stack4_a qb_a     avss     avss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XM13  q_a      set_a    avdd     avdd  sg13_lv_pmos w=3u    l=0.13u ng=1   $ output latch, 3 um for matching
+XM14  q_a      qb_a     avdd     avdd  sg13_lv_pmos w=3u    l=0.13u ng=1
+XM15  q_a      set_a    stack4_a avss  sg13_lv_nmos w=3u    l=0.13u ng=1
+XM16  stack4_a qb_a     avss     avss  sg13_lv_nmos w=3u    l=0.13u ng=1
 XM17  qb_a     rstb     avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM18  qb_a     q_a      avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM19  qb_a     rstb     stack5_a avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -35,8 +40,8 @@ XM20  stack5_a q_a      avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 XM21  drive_a  q_a      avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NAND(q, rstb): reset ends up at once
 XM22  drive_a  rstb     avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XM23  drive_a  q_a      stack0_a avss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XM24  stack0_a rstb     avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM23  drive_a  q_a      stack0_a avss  sg13_lv_nmos w=4u    l=0.13u ng=1   $ 4 um for matching
+XM24  stack0_a rstb     avss     avss  sg13_lv_nmos w=4u    l=0.13u ng=1
 XM25  up       drive_a  avdd     avdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ output stage for the leg input and 50 um
 XM26  up       drive_a  avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
@@ -55,13 +60,13 @@ XM34  stack2_b arm_b    avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 XM35  set_b    b        avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ set on the rising edge
 XM36  set_b    arm_b    avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XM37  set_b    b        stack3_b avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XM38  stack3_b arm_b    avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XM37  set_b    b        stack3_b avss  sg13_lv_nmos w=3u    l=0.13u ng=1   $ as XM11
+XM38  stack3_b arm_b    avss     avss  sg13_lv_nmos w=3u    l=0.13u ng=1
 
-XM39  q_b      set_b    avdd     avdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1   $ output latch
-XM40  q_b      qb_b     avdd     avdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1
-XM41  q_b      set_b    stack4_b avss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
-XM42  stack4_b qb_b     avss     avss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XM39  q_b      set_b    avdd     avdd  sg13_lv_pmos w=3u    l=0.13u ng=1   $ output latch, as XM13
+XM40  q_b      qb_b     avdd     avdd  sg13_lv_pmos w=3u    l=0.13u ng=1
+XM41  q_b      set_b    stack4_b avss  sg13_lv_nmos w=3u    l=0.13u ng=1
+XM42  stack4_b qb_b     avss     avss  sg13_lv_nmos w=3u    l=0.13u ng=1
 XM43  qb_b     rstb     avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM44  qb_b     q_b      avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XM45  qb_b     rstb     stack5_b avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -69,8 +74,8 @@ XM46  stack5_b q_b      avss     avss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 XM47  drive_b  q_b      avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1   $ NAND(q, rstb): reset ends dn at once
 XM48  drive_b  rstb     avdd     avdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XM49  drive_b  q_b      stack0_b avss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XM50  stack0_b rstb     avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XM49  drive_b  q_b      stack0_b avss  sg13_lv_nmos w=4u    l=0.13u ng=1   $ as XM23
+XM50  stack0_b rstb     avss     avss  sg13_lv_nmos w=4u    l=0.13u ng=1
 XM51  dn       drive_b  avdd     avdd  sg13_lv_pmos w=4u    l=0.13u ng=1   $ output stage for the leg input and 50 um
 XM52  dn       drive_b  avss     avss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
@@ -84,8 +89,8 @@ XM54  both     q_b      avdd     avdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XM55  both     q_a      stack6   avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XM56  stack6   q_b      avss     avss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
-* Two small inverters stretch the overlap to 353 ps at tt and 238 ps at
-* ff_hot (overlap bench, drawn legs as load). The legs then never see a
+* Two small inverters stretch the overlap to about 405 ps at tt and 276 ps
+* at ff_hot (overlap bench, drawn legs as load). The legs then never see a
 * pulse so short that its charge falls off the straight line, which in a
 * whole conversion showed as a 5 % gain error.
 XM77  both_n   both     avdd     avdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1   $ overlap stretch

@@ -68,6 +68,8 @@ def cases(sweep):
         for skew in ("-0.8n", "0.8n"):
             found.append(case(sweep, CONFIG, "conversion", "tt", CONVERSION, skew=skew))
             found.append(case(sweep, TIGHT, "conversion_tight", "tt", CONVERSION, skew=skew))
+    elif sweep == "offset":
+        found.append(case(sweep, CONFIG, "offset", "ss_cold", ["offset_ps"], samples=40))
     elif sweep == "seeds":
         found.append(case(sweep, CONFIG, "path", "tt", BLOCKS["path"], samples=20))
         found.append(case(sweep, CONFIG, "comparator", "tt", BLOCKS["comparator"], samples=20))
@@ -133,6 +135,9 @@ def write_tight():
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan)\s*$")
 
 
+SAMPLE = re.compile(r"_sample_(\d+)$")
+
+
 def figures_in(folder):
     """Every 'name = value' line of each run's logs, one dictionary a run."""
     runs = []
@@ -163,12 +168,26 @@ def run(one, index):
         values = [value for value in merged.get(key, {}).values() if math.isfinite(value)]
         summary[key] = values
 
+    # A sampled run is also summed up over each half of its seeds, so that a
+    # limit on 20 samples can be read on two fixed seed sets.
+    halves = {}
+    if one["samples"] and one["samples"] >= 4:
+        half = one["samples"] // 2
+        for key in one["figures"]:
+            for name, value in merged.get(key, {}).items():
+                seed = SAMPLE.search(name)
+                if seed and math.isfinite(value):
+                    first = int(seed.group(1)) <= half
+                    label_half = f"{key} seeds 1 to {half}" if first else f"{key} seeds {half + 1} to {2 * half}"
+                    halves.setdefault(label_half, []).append(value)
+
     rows = [line.strip() for line in printed if line.startswith("row ")]
     # A figure such as count_error is no error, so the word must stand alone
     errors = [line.strip() for line in printed
               if re.search(r"\berror\b", line, re.IGNORECASE) or "gave no value" in line]
     expected = one["samples"] or 1
     missing = [key for key, values in summary.items() if len(values) < expected]
+    summary.update(dict(sorted(halves.items())))
     if result.returncode != 0 or missing or errors:
         status = "failed: " + (errors[0] if errors else f"no value of {', '.join(missing)}" if missing else f"exit {result.returncode}")
     else:
@@ -188,7 +207,9 @@ def shown(values):
         return f"{values[0]:.4g}"
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return f"{min(values):.4g} to {max(values):.4g} (mean {mean:.4g}, sigma {sigma:.3g})"
+    bound = abs(mean) + 3 * sigma
+    return (f"{min(values):.4g} to {max(values):.4g} (mean {mean:.4g}, sigma {sigma:.3g}, "
+            f"3 sigma bound {bound:.3g})")
 
 
 def table(sweep, results):
@@ -221,7 +242,7 @@ def write(sweep, text):
 
 def main():
     parser = argparse.ArgumentParser(prog="record.py")
-    parser.add_argument("sweep", choices=["crossings", "corners", "mismatch", "seeds", "tolerance"])
+    parser.add_argument("sweep", choices=["crossings", "corners", "mismatch", "offset", "seeds", "tolerance"])
     parser.add_argument("--jobs", type=int, default=None,
                         help="signoff runs at once (default 6, or 1 where signoff runs the samples itself)")
     options = parser.parse_args()
