@@ -149,7 +149,10 @@ from the conversions and the model_inl runs of the CI run of 9148e9c.
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of 9148e9c. The core
+Every figure in this section comes from the CI run of 9148e9c. The CI run
+of cb53b51, with the detector's timing devices widened, read 0.827 uA in
+power-down at ff_hot, 108.8 uA converting at tt and count errors within
+0.99 count, and met the same rows. The core
 (both integrators with their legs and reset switches, the divider and the
 comparator) is simulated from its extracted layout, and the other blocks
 from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -340,11 +343,43 @@ one-count gaps at ss_cold and ff_hot.
 ===================
 
 The zero-skew offset is the skew at which the integrators' net charge over
-16 clocks is zero, with the bit alternating. Over 20 fixed-seed mismatch
-samples at tt it reads a mean of -1.8 ps and a sigma of 13.5 ps, so
-|mean| + 3 sigma is 42.3 ps against the 50 ps limit (offset bench, CI run of
-9148e9c, extracted core). The samples lie between -21.3 and +27.2 ps. The
-macro has no trim.
+16 clocks is zero, with the bit alternating. The limit is 50 ps on
+\|mean\| + 3 sigma over 20 fixed-seed mismatch samples, at every corner. The
+macro has no trim. The following table gives the offset bench's figures
+from the CI run of cb53b51 (extracted core, seeds 1 to 20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 22 32
+
+   * - Corner
+     - Mean
+     - Sigma
+     - \|mean\| + 3 sigma
+     - Status
+   * - tt
+     - -2.1 ps
+     - 12.6 ps
+     - 39.8 ps
+     - met
+   * - ss_cold
+     - -3.1 ps
+     - 16.4 ps
+     - 52.2 ps
+     - fails, pending
+   * - ff_hot
+     - +7.5 ps
+     - 35.6 ps
+     - 114.3 ps
+     - fails, pending; 19 samples, sample 17 stopped
+
+At ss_cold 40 samples read 46.4 ps, and seeds 21 to 40 alone 44.4 ps
+(sweeps/results.md). At ff_hot the samples spread from -59.6 to +94.5 ps,
+and the detector before the change of doc/failures.rst 1.22 gave the same
+spread on the seeds run beside it. The cause of the ff_hot spread is not
+found, and the bench's tolerance has not been shown converged there. At
+ss_cold the op-amps, the multiplexers and the detector each give 6 to
+10 ps of sigma (schematics, one block's mismatch at a time).
 
 8. Layout
 =========
@@ -449,3 +484,7 @@ the three corners, which offsets the count by 16 times that gap over tau.
 The first count after release then errs by -1.65 count at ff_hot (wake
 bench, CI run of 9148e9c), against 1.5. This row stands unmet in the
 pending list until the delay cell is redesigned.
+
+The zero-skew offset misses its 50 ps at ss_cold by 2.2 ps on the seeds
+that CI runs, and at ff_hot by far (section 7). Both stand unmet in the
+pending list.

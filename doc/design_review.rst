@@ -433,3 +433,25 @@ delay cell and the cost of CI and stay open.
        988 lines (layout/*.tcl and layout/cells/*.tcl).
      - wc -l of the Tcl scripts
 
+
+6. Sixth round
+==============
+
+The offset row was run at every corner, since it names none. The following
+table lists the one finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R45
+     - The offset reads 55.1 ps at ss_cold and 114 ps at ff_hot.
+     - Moderate
+     - Wider detector timing devices, 52.2 ps at ss_cold. Three attempts
+       in doc/failures.rst 1.22.
+     - offset row at every corner, pending at ss_cold and ff_hot

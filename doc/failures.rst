@@ -472,6 +472,83 @@ The leaf scripts first ran in one scope, and the core met the divider's
 array of heights under a name of its own. Each script now runs in a scope
 of its own.
 
+1.22 Zero-skew offset at ss_cold
+-------------------------------
+
+The offset row names no corner, so its 20 samples run at tt, ss_cold and
+ff_hot. At ss_cold the circuit of section 1.21 read 55.1 ps over seeds 1 to
+20 (mean -1.5 ps, sigma 17.9 ps) and 47.1 ps over seeds 21 to 40 (mean
++3.7 ps, sigma 14.5 ps), against 50 ps (signoff sim at ss_cold, 40 samples,
+extracted core). At the slow, cold, low-supply corner the gates that time
+the pulse edges are slow, so a given threshold spread moves the edges
+further.
+
+The share of each block was read by turning the kit's mismatch off
+(mm_ok=0) in every device but those of one group, on the schematics at
+ss_cold over 20 seeds. On the overlap bench the detector's up minus down
+width spread by 11.7 ps sigma, of which the 0.5 um NMOS of the set NAND
+gave 9.1 ps, the output latch 4.3 ps, the output NAND 3.4 ps, the output
+inverter 2.0 ps and the bench's own input inverters 3.4 ps. On the leg
+bench one leg's charge at 0.5 ns spread by 0.052 fC, about 6.3 ps of pulse,
+and the op-amp alone by as much, most of it from the fold sinks XM8 and
+XM9. The leg's own devices gave 0.030 fC. With the widened detector below,
+the offset bench itself read a sigma of 6.7 ps with mismatch in the
+detector alone, 8.8 ps in the paths (6.7 ps in the multiplexers alone),
+8.2 ps in the integrators (9.8 ps in the op-amps alone), 3.6 ps in the bias
+block and 3.0 ps in the bench drivers.
+
+The first attempt, now in the circuit, widens the detector's devices that
+time the edges. The set NAND's NMOS went from 0.5 to 3 um, the output latch
+from 1.5 to 3 um and the output NAND's NMOS from 2 to 4 um. The overlap
+bench then read a width spread of 6.4 ps sigma at ss_cold, the set NAND
+1.2 ps of it, and overlaps of 405, 668 and 276 ps at tt, ss_cold and
+ff_hot (CI run of cb53b51). The offset bench at ss_cold read 52.2 ps over seeds 1 to 20 (mean
+-3.1 ps, sigma 16.4 ps) and 44.4 ps over seeds 21 to 40 (mean +2.1 ps,
+sigma 14.1 ps), 46.4 ps over all 40. The samples are paired, since each
+device draws the same numbers, and they moved by 6.5 ps sigma.
+
+The second attempt, not taken, widened the latch and the output NAND's
+PMOS to 4 um and the multiplexers' input NANDs to 2 um and output NAND to
+4 and 2 um. The overlap bench read 5.7 ps and the path bench's direct skew
+plus half the tau gap moved by only 1.6 ps sigma, with tau 11 ps longer at
+ss_cold. The offset bench at ss_cold read 54.2 ps over seeds 1 to 20 and
+45.1 ps over seeds 21 to 40, worse than the first attempt, and the
+detector and multiplexers leaked 89 nA more at ff_hot in power-down.
+
+The third attempt, not taken, gave the op-amp's fold sinks XM8 and XM9 four
+times the area at the same W/L, 17.6 um by 4 um in four fingers, since the
+leg bench had named the op-amp the largest share of a leg's spread and the
+sinks the largest share of the op-amp's. On the leg bench one leg's charge
+at 0.5 ns then spread by 0.045 fC against 0.052 fC, and on the schematics
+the offset bench at ss_cold read a sigma of 13.4 ps against 15.4 ps over
+the same 19 seeds (3 sigma bound 40.7 ps, and 46.6 ps for the present
+op-amp over all 20). Seed 18 stopped there at 2.3 ns with a time step too
+small at clk1, and ran with the present op-amp. The op-amp was redrawn with
+the sinks beside each other and the cascodes, output sink and switch moved
+25.5 um out. It was clean in DRC and LVS alone and in the core (3,192 um2
+against 2,578, core 66,767 um2), read a phase margin of 69.9 degrees at
+ff_hot and settled at start-up in 0.50 us. On the extracted core the offset
+bench at ss_cold read 53.6 ps over 40 samples (mean +0.9 ps, sigma 17.6
+ps), 56.5 ps over seeds 1 to 20 and 53.8 ps over seeds 21 to 40. Magic
+writes each finger as a device, so the extracted samples draw on other
+devices than the first attempt's and are not paired with them. The gain
+seen on the schematics did not show on the drawing, so the present op-amp
+stays.
+
+The CI run of cb53b51 ran the row at ff_hot for the first time. Its 19
+samples spread from -59.6 to +94.5 ps (mean +7.5 ps, sigma 35.6 ps), and
+sample 17 stopped at 3.88 us with a time step too small at clk1. On the
+same seeds the detector before the first attempt read within 9 ps of it on
+every seed run (signoff sim at ff_hot, 14 seeds), seed 9 -58.5 ps against
+-59.6 ps and seed 16 +100.6 ps against +94.5 ps, so the spread predates
+this change. Its cause is not found, and no run at a tenfold tighter
+tolerance stands beside it.
+
+The widest shares left are the op-amps, the multiplexers and the detector,
+6 to 10 ps sigma each, so no one block brings the row under 50 ps at
+ss_cold on every seed set. The row stays pending at ss_cold with the first
+attempt's figure.
+
 2. Benches
 ==========
 

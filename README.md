@@ -13,8 +13,11 @@ Its defining technique is the pseudo-differential resistor charge pump. Up
 and down pulses switch rppd resistors from avdd into the virtual grounds of
 two integrators held near 0.35 V, so the pulse current does not follow the
 integrator outputs. Between pulses each resistor's far end first dumps its
-own charge to vcm and then rests on its op-amp's inverting input, so neither
-the resistor's capacitance nor the op-amp offset moves any charge.
+own charge to vcm and then rests on its op-amp's inverting input, so the
+resistor's capacitance does not empty into the integrator. While the far
+end sits on vcm the op-amp's offset drives a small current through the
+resistor, the largest share of any one block in the zero-skew offset at
+ss_cold.
 
 ## 1. Block diagram
 
@@ -67,7 +70,7 @@ Those figures are marked extracted. Counts are count errors against
 | count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.30, +0.13, 0.00, -0.15, -0.41 | met |
 | count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.30 to -0.41, ss_cold +0.99 to -1.12, ff_hot +1.17 to -1.26 | met |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, 20 samples | -42.3 ps, samples from -21.3 to +27.2 ps, mean -1.8 ps, sigma 13.5 ps | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, ss_cold, ff_hot, 20 samples | CI run of cb53b51: tt 39.8 ps (mean -2.1, sigma 12.6), ss_cold 52.2 ps (mean -3.1, sigma 16.4), ff_hot 114.3 ps over 19 samples (mean +7.5, sigma 35.6), sample 17 stopped | met at tt, unmet at ss_cold and ff_hot, pending |
 | supply_current | at most 130 uA | tt | 107.7 uA | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.786 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
@@ -76,7 +79,7 @@ Those figures are marked extracted. Counts are count errors against
 | opamp_pm | at least 50 degrees | all | tt 78.8, ss_cold 88.2, ff_hot 67.8 | met |
 | startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.50 | met |
 | leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.37 fC | met |
-| leg_pulse_min (own row) | at least 200 ps | all | tt 353, ss_cold 592, ff_hot 238 | met |
+| leg_pulse_min (own row) | at least 200 ps | all | tt 405, ss_cold 668, ff_hot 276 (CI run of cb53b51) | met |
 | model_agreement | within 1 count | tt, five skews | count_gap 0 at every skew (model 6, 19, 32, 45, 58) | met |
 | comparator_offset (own row) | within 0.1 mV | all | tt +0.019, ss_cold +0.013, ff_hot +0.023 mV | met |
 | circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt +0.10 and -0.05, ss_cold +0.08 and -0.01, ff_hot +0.26 and -0.20 (model) | met |
@@ -88,18 +91,32 @@ Those figures are marked extracted. Counts are count errors against
 | flow_setup, flow_hold | at least 0 ns | slow and fast | 8.620 ns setup (slow), 0.111 ns hold (fast) | met |
 | flow_derate | at least 5 % | slow and fast | 5 % | met |
 
-In the same run the planted circuit fault bias_clamp_phase (tests/faults)
-was caught by startup_settle at 3.10 us at every corner, the detector fault
-pfd_up_stage by model_zero with the model's count at zero skew moved to 35
-at tt, 36 at ss_cold and 34 at ff_hot, and the controller fault
-ctrl_settle_short by logic_bench with 24,180 failures. Over the run tau
-read 970 to 975 ps at tt, 982 to 987 ps at ss_cold and 937 to 943 ps at
+The CI run of cb53b51 widened the detector's timing devices
+(doc/failures.rst 1.22) and ran the offset row at every corner. It ended
+SIGNOFF OPEN with offset and wake_count unmet after 6,867 s on eight cores,
+which it shared throughout with 8 to 16 other ngspice runs, so that time is
+no measure of a CI run alone. Its 60 offset runs summed to 29,142 s there.
+Its offset and leg_pulse_min figures stand in the table. Of the other rows,
+which it also met, the power-down current read 0.827 uA against 0.786, the
+converting current 108.8 uA against 107.7, the count errors stayed within
+0.99 count, the three planted faults were caught, and wake_count read -1.66
+at ff_hot against -1.65. The offset row misses at ss_cold by 2.2 ps on the
+seeds that CI runs, and at ff_hot its samples spread from -59.6 to +94.5 ps,
+which the detector before this change showed too on the 14 seeds run beside
+it, and whose cause is not found.
+
+In the run of 9148e9c the planted circuit fault bias_clamp_phase
+(tests/faults) was caught by startup_settle at 3.10 us at every corner, the
+detector fault pfd_up_stage by model_zero with the model's count at zero
+skew moved to 35 at tt, 36 at ss_cold and 34 at ff_hot, and the controller
+fault ctrl_settle_short by logic_bench with 24,180 failures. Over the run
+tau read 970 to 975 ps at tt, 982 to 987 ps at ss_cold and 937 to 943 ps at
 ff_hot, the lowest integrator output was 0.168 V (ss_cold, zero skew), and
-the counts at minus and plus 0.8 ns were 6 and 58 at tt, 7 and 57 at
-ss_cold and 6 and 58 at ff_hot. The model counted 6 against 7 at ss_cold
-and -0.8 ns, 5 against 6 at ff_hot and -0.8 ns and 59 against 58 at ff_hot
-and +0.8 ns, where count_gap is printed and gates nothing. Every
-conversion printed 469 PSP devices in the extracted macro.
+the counts at minus and plus 0.8 ns were 6 and 58 at tt, 7 and 57 at ss_cold
+and 6 and 58 at ff_hot. The model counted 6 against 7 at ss_cold and -0.8
+ns, 5 against 6 at ff_hot and -0.8 ns and 59 against 58 at ff_hot and +0.8
+ns, where count_gap is printed and gates nothing. Every conversion printed
+469 PSP devices in the extracted macro.
 
 The wake_count row misses at ff_hot because the delay cells' tau follows
 the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
@@ -169,9 +186,10 @@ with the command that made it, failures included: the blocks' shortest
 benches at the specification's crossings (sweeps/crossings.toml), the
 conversions at plus and minus 0.9 ns at every corner and crossing, 20-sample
 conversions at plus and minus 0.8 ns, the path and comparator benches over
-20 seeds, and conversions at plus and minus 0.8 ns at the CI tolerance and
-at one ten times tighter. The crossings, corners, seeds and tolerance sweeps
-were run for the figures here, on the extracted core where a bench holds it.
+20 seeds, the offset bench over 40 seeds at ss_cold, and conversions at
+plus and minus 0.8 ns at the CI tolerance and at one ten times tighter. The
+crossings, corners, offset, seeds and tolerance sweeps were run for the
+figures here, on the extracted core where a bench holds it.
 The 20-sample conversions were not run, and stand in signoff/pending. The
 conversions at plus and minus 0.9 ns (commit f357c48) erred by at most 1.34
 count at the three corners (ss_cold, +0.9 ns) and 1.10 count at the five

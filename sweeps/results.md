@@ -57,6 +57,14 @@ Made by `python3 sweeps/record.py crossings`, which runs each command below.
 | opamp_loop ff_hot_slow_passives | pm_deg 80.16; gain_margin_db 15.48; loop_gain_low_db 51.73 | row opamp_pm, met on the schematic: 80.1648 deg (at least 50) at ff_hot_slow_passives | ran | `signoff sim sweeps/crossings.toml opamp_loop --corner ff_hot_slow_passives --out build/sweeps/crossings_023 --samples 0` |
 | startup ff_hot_slow_passives | settle_us 0.598; vcm_final_v 0.3761 | row startup_settle, met on the schematic: 0.598 us (at most 1) at ff_hot_slow_passives | ran | `signoff sim sweeps/crossings.toml startup --corner ff_hot_slow_passives --out build/sweeps/crossings_024 --samples 0` |
 
+## offset
+
+Made by `python3 sweeps/record.py offset`, which runs each command below.
+
+| Case | Figures | Rows | Status | Command |
+|---|---|---|---|---|
+| offset ss_cold 40 samples | offset_ps -26.1 to 25.55 (mean -0.4997, sigma 15.3, 3 sigma bound 46.4); offset_ps seeds 1 to 20 -26.1 to 25.55 (mean -3.14, sigma 16.4, 3 sigma bound 52.2); offset_ps seeds 21 to 40 -20.75 to 23.38 (mean 2.141, sigma 14.1, 3 sigma bound 44.4) | row offset, met on the schematic: -46.42072 ps (at least -50, at most 50) at ss_cold, 3sigma of 40 samples; 2 values from -46.421 to 45.421 | ran | `signoff sim signoff/ocast.toml offset --corner ss_cold --out build/sweeps/offset_000 --samples 40` |
+
 ## seeds
 
 Made by `python3 sweeps/record.py seeds`, which runs each command below.
