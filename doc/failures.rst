@@ -472,8 +472,8 @@ The leaf scripts first ran in one scope, and the core met the divider's
 array of heights under a name of its own. Each script now runs in a scope
 of its own.
 
-1.22 Zero-skew offset at ss_cold
--------------------------------
+1.22 Zero-skew offset at ss_cold and ff_hot
+-------------------------------------------
 
 The offset row names no corner, so its 20 samples run at tt, ss_cold and
 ff_hot. At ss_cold the circuit of section 1.21 read 55.1 ps over seeds 1 to
@@ -490,12 +490,13 @@ width spread by 11.7 ps sigma, of which the 0.5 um NMOS of the set NAND
 gave 9.1 ps, the output latch 4.3 ps, the output NAND 3.4 ps, the output
 inverter 2.0 ps and the bench's own input inverters 3.4 ps. On the leg
 bench one leg's charge at 0.5 ns spread by 0.052 fC, about 6.3 ps of pulse,
-and the op-amp alone by as much, most of it from the fold sinks XM8 and
-XM9. The leg's own devices gave 0.030 fC. With the widened detector below,
+and the op-amp alone by as much, its largest part from the fold sinks XM8
+and XM9. The leg's own devices gave 0.030 fC. With the widened detector below,
 the offset bench itself read a sigma of 6.7 ps with mismatch in the
 detector alone, 8.8 ps in the paths (6.7 ps in the multiplexers alone),
 8.2 ps in the integrators (9.8 ps in the op-amps alone), 3.6 ps in the bias
-block and 3.0 ps in the bench drivers.
+block and 3.0 ps in the bench drivers. Each share is one run of 20 seeds,
+so each sigma holds to about a sixth.
 
 The first attempt, now in the circuit, widens the detector's devices that
 time the edges. The set NAND's NMOS went from 0.5 to 3 um, the output latch
