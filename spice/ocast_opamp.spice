@@ -13,10 +13,9 @@ XM2  tail     ibias   avdd   avdd  sg13_lv_pmos w=8u   l=2u    ng=2   $ tail, 5 
 XM3  cascode  ibias   avdd   avdd  sg13_lv_pmos w=4u   l=2u    ng=1   $ reference feed, 2.5 uA
 
 * One branch sets both the sink gates and, one diode higher, the cascode gates.
-* It carries 2.5 uA and every sink is 2 um long, so nbias charges its gates
-* within about 150 ns of power-down release. With 4 um sinks on a 1.25 uA
-* branch it took 600 ns, and the followers then swung from rail to rail in
-* the reset.
+* It carries 2.5 uA, so nbias charges its gates within a few hundred ns of
+* power-down release. On a 1.25 uA branch with every sink 4 um long it took
+* 600 ns, and the followers then swung from rail to rail in the reset.
 XM4  cascode  cascode nbias  avss  sg13_lv_nmos w=4u   l=2u    ng=1   $ cascode bias diode
 XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=2u    ng=2   $ sink reference diode
 
@@ -29,8 +28,13 @@ XM5  nbias    nbias   avss   avss  sg13_lv_nmos w=7.5u l=2u    ng=2   $ sink ref
 * 0.15 V, which an NMOS gain device cannot.
 XM6  fold1    inm     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=2   $ input, weak inversion, two fingers drawn A B B A
 XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=2   $ input, as XM6
-XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
-XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=8.8u l=2u    ng=2   $ fold sink, 3.5 uA
+
+* The fold sinks' threshold mismatch was most of the input offset, and each
+* leg moves 3.4 to 4.6 ps of offset per mV of it (doc/failures.rst 1.23).
+* Four times the area at the same W/L takes the offset sigma from 2.1 to
+* 1.3 mV at ff_hot on the schematic.
+XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA, area for matching
+XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, as XM8
 XM10 mirror   cascode fold1  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
 XM11 first    cascode fold2  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode
 XM12 mirror   mirror  avdd   avdd  sg13_lv_pmos w=2u   l=2u    ng=1   $ load diode, 1 uA

@@ -13,10 +13,10 @@ ocast::mos XM18 sg13_lv_nmos 0.3 0.13 1 25.615 8.0    ;# cascode gates to avss
 ocast::mos XM4  sg13_lv_nmos 4.0 2.0  1 30.13  8.0    ;# cascode bias diode
 ocast::mos XM17 sg13_lv_nmos 0.3 0.13 1 34.645 8.0    ;# sink gates to avss
 ocast::mos XM5  sg13_lv_nmos 7.5 2.0  2 40.35  8.0    ;# sink reference diode
-foreach name {XM8 XM9} x {47.73 55.11} {ocast::mos $name sg13_lv_nmos 8.8 2.0 2 $x 8.0}  ;# fold sinks, 3.5 uA
-foreach name {XM10 XM11} x {60.8 64.8} {ocast::mos $name sg13_lv_nmos 4.0 1.0 1 $x 8.0}  ;# fold cascodes
-ocast::mos XM15 sg13_lv_nmos 28  2.0  4 72.87  8.0    ;# output sink, four fingers to track XM5
-ocast::mos XM21 sg13_lv_nmos 0.3 0.13 1 80.955 8.0    ;# output to avss
+foreach name {XM8 XM9} x {54.11 74.25} {ocast::mos $name sg13_lv_nmos 17.6 4.0 4 $x 8.0} ;# fold sinks, 3.5 uA
+foreach name {XM10 XM11} x {86.32 90.32} {ocast::mos $name sg13_lv_nmos 4.0 1.0 1 $x 8.0} ;# fold cascodes
+ocast::mos XM15 sg13_lv_nmos 28  2.0  4 98.39  8.0    ;# output sink, four fingers to track XM5
+ocast::mos XM21 sg13_lv_nmos 0.3 0.13 1 106.475 8.0    ;# output to avss
 ocast::mos XM16 sg13_lv_pmos 0.3 0.13 1 25.615 20.6   ;# bias gates to avdd
 ocast::mos XM3  sg13_lv_pmos 4.0 2.0  1 30.13  20.6   ;# reference feed, 2.5 uA
 ocast::mos XM1  sg13_lv_pmos 4.0 2.0  1 35.13  20.6   ;# bias diode, 2.5 uA
@@ -45,8 +45,8 @@ ocast::fill nwell {*}[ocast::bounds [lmap name $pmos {ocast::outline $name}]]
 foreach {y items} {
     0.8  {22.2 83.07}   1.4 {XM18.g XM17.g XM21.g 27.63}   2.0 {XM4.g XM10.g XM11.g 29.54}
     2.6  {XM5.g XM8.g XM9.g XM15.g 36.66}   6.8 {23.2 XM18.ul XM18.s XM17.s XM5.s XM8.s XM9.s XM15.s XM21.s}
-    7.4  {XM8.d XM10.s}   8.0 {XM9.d XM11.s}   8.6 {XM18.d XM4.d 29.54}   8.6 {XM4.s XM17.d XM5.d}
-    8.6  {62.8 XM11.d}    9.2 {XM10.d 66.8}    9.2 {XM15.d XM21.d 83.07}
+    7.4  {XM8.d XM10.s}   8.0 {54.9 XM9.d XM11.s}   8.6 {XM18.d XM4.d 29.54}   8.6 {XM4.s XM17.d XM5.d}
+    8.6  {62.8 XM11.d}    9.8 {XM10.d 66.8}    9.2 {XM15.d XM21.d 83.07}
     12.6 {XM16.d XM3.g XM1.d XM1.g XM2.g 32.63}   12.6 {51.42 XM7a.g XM7b.g}   12.6 {66.8 XM12.g XM13.g}
     13.2 {XM16.g XM19.g XM20.g 44.04}   13.8 {XM6a.g XM6b.g 58.8}   14.4 {62.8 XM20.d 78.07}
     17.0 {XM6a.d XM6b.d}   17.6 {XM7a.d XM7b.d}   20.6 {78.07 XM13.d}   21.2 {XM19.d XM12.d}
@@ -56,7 +56,7 @@ foreach {y items} {
 } {ocast::line $y $items}
 foreach {x levels} {
     29.54 {2.0 8.6 21.8}   36.66 {2.6 8.6}   49.2 {7.4 17.0}   54.9 {8.0 17.6}
-    62.8 {8.6 14.4}   66.8 {9.2 12.6 21.2}   78.07 {14.4 20.6 27.2}
+    62.8 {8.6 14.4}   66.8 {9.8 12.6 21.2}   78.07 {14.4 20.6 27.2}
 } {ocast::column $x $levels}
 
 # Top plate to zero over the north edge, bottom plate to out at its east edge
