@@ -104,7 +104,7 @@ of clk1 (100 ns at 10 MHz).
      - 200 to 300 ns
 
 Release to ready reads 7.96 us at tt, ss_cold and ff_hot on transistors
-(wake bench, row wake_ready, CI run of 9148e9c), against 8.5 us.
+(wake bench, row wake_ready, CI run of f7adf72), against 8.5 us.
 
 3.2 Wake-up procedure
 ---------------------
@@ -142,17 +142,14 @@ count at skew 0.8 tau and mirrored at -0.8 tau. The rest of the error is
 the circuit's own share, which the model splits into its terms (section 6).
 The figure shows the count error against skew from the model at each
 corner, with the transistor conversions as markers. doc/plots.py drew it
-from the conversions and the model_inl runs of the CI run of 9148e9c.
+from the conversions and the model_inl runs of the CI run of f7adf72.
 
 .. image:: count_skew.png
 
 5. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of 9148e9c. The CI run
-of cb53b51, with the detector's timing devices widened, read 0.827 uA in
-power-down at ff_hot, 108.8 uA converting at tt and count errors within
-0.99 count, and met the same rows. The core
+Every figure in this section comes from the CI run of f7adf72. The core
 (both integrators with their legs and reset switches, the divider and the
 comparator) is simulated from its extracted layout, and the other blocks
 from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -169,17 +166,17 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - Origin
    * - Count error, plus and minus 0.8 ns and zero
      - tt
-     - +0.30, 0.00, -0.41 count
+     - +0.31, 0.00, -0.42 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ss_cold
-     - +0.99, 0.00, -1.12 count
+     - +0.98, 0.00, -0.14 count
      - within 1.5
      - extracted
    * - Count error, plus and minus 0.8 ns and zero
      - ff_hot
-     - +1.17, 0.00, -1.26 count
+     - +0.17, 0.00, -0.26 count
      - within 1.5
      - extracted
    * - Model count minus transistor count, five typical skews
@@ -189,17 +186,17 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - model, extracted
    * - Circuit share of the count error, plus and minus 0.8 ns
      - every corner
-     - -0.195 to +0.260 count
+     - 0.000 to +0.035 count
      - within 0.6 (project)
      - model
    * - Analog supply current, converting
      - tt, 10 MHz, zero skew
-     - 107.7 uA
+     - 113.2 uA
      - at most 130 uA
      - extracted
    * - Analog supply current, power-down
      - ff_hot
-     - 0.786 uA
+     - 0.846 uA
      - at most 1 uA
      - extracted
    * - First conversion after release minus second
@@ -209,7 +206,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
      - extracted
    * - Op-amp phase margin with its integrator load
      - worst corner
-     - 67.8 degrees (ff_hot)
+     - 69.9 degrees (ff_hot)
      - at least 50
      - extracted
    * - Counts with the clocks exchanged, summed
@@ -220,7 +217,7 @@ from their schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 
 The figure shows the avdd current of one conversion at tt and zero skew,
 averaged over each clock, through power-down, reset and counting
-(doc/plots.py, CI run of 9148e9c, extracted core).
+(doc/plots.py, CI run of f7adf72, extracted core).
 
 .. image:: supply_current.png
 
@@ -246,7 +243,7 @@ prints the model's count, its gap to the transistors, and each circuit
 term's share of the count error. A share is the model's mean count over
 one code width of skew with every term, less the same mean without that
 term, so it is a continuous figure. The shares at plus 0.8 ns are listed
-in the following table, in counts (CI run of 9148e9c, extracted core).
+in the following table, in counts (CI run of f7adf72, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -258,67 +255,62 @@ in the following table, in counts (CI run of 9148e9c, extracted core).
      - ff_hot
    * - Path tau, tau1 against tau2
      - 0.000
-     - +0.005
+     - 0.000
      - +0.015
    * - Direct skew between the paths
      - -0.010
      - -0.010
-     - -0.005
-   * - Detector overlap, up against down
-     - +0.035
-     - +0.045
-     - +0.025
-   * - Leg curvature and virtual-ground bump
-     - -0.075
-     - -0.050
-     - -0.230
-   * - Integrator leak and rest current
-     - 0.000
      - +0.005
+   * - Detector overlap, up against down
+     - +0.020
+     - +0.035
+     - +0.020
+   * - Leg curvature and virtual-ground bump
      - 0.000
+     - -0.025
+     - 0.000
+   * - Integrator leak and rest current
+     - +0.005
+     - +0.005
+     - +0.005
    * - Comparator offset
      - -0.005
      - -0.005
-     - -0.005
+     - 0.000
    * - Comparator dead band
      - 0.000
      - +0.005
-     - 0.000
+     - +0.005
    * - Finite op-amp gain, leg mismatch
      - 0.000
      - 0.000
      - 0.000
    * - Circuit share, all terms together
-     - -0.045
-     - -0.010
-     - -0.195
+     - +0.015
+     - 0.000
+     - +0.030
    * - End state of the loop at this skew
-     - -0.342
-     - +0.007
-     - -0.190
+     - -0.332
+     - -0.003
+     - -0.173
    * - Model count, transistor count
      - 58, 58
-     - 58, 57
-     - 59, 58
+     - 58, 58
+     - 59, 59
 
 At the five typical skews the model counts 6, 19, 32, 45 and 58, as the
-transistors do, and the circuit share stays within 0.26 count at plus and
-minus 0.8 ns at every corner against the project's 0.6 count bound. With
-the redrawn comparator its offset share is 0.005 count at every corner,
-against 0.085 to 0.125 count on the drawing before. At ss_cold and
-+0.8 ns the ideal count is 58.12, just above a transition, and the model
-counts 58 where the transistors count 57, an error of -1.12. At ff_hot and
-+0.8 ns the model counts 59 and the transistors 58, an error of -1.26.
-There the integrators take about 4 % more down charge for each up charge
-than the block simulations give, worth about -0.2 count, which the model
-does not yet carry (see the end of this section). At -0.8 ns the model
-counts one less than the transistors at ss_cold and ff_hot (6 against 7
-and 5 against 6).
+transistors do, and the circuit share stays within 0.035 count at plus and
+minus 0.8 ns at every corner against the project's 0.6 count bound. At
+ss_cold and -0.8 ns the ideal count is 6.02, just above a transition, and
+the model counts 6 where the transistors count 7, an error of +0.98. Before
+the leg's dump NAND was closed at the leading edge (doc/failures.rst 1.23)
+the leg curvature share read -0.23 count at ff_hot and +0.8 ns, and that
+conversion erred by -1.26 count.
 
 The model's INL over plus and minus 0.9 ns, taken at the code transitions
-against the line through the first and last, is 0.083, 0.063 and 0.154
+against the line through the first and last, is 0.036, 0.048 and 0.026
 count at tt, ss_cold and ff_hot against the 0.5 count stretch bound
-(model_inl bench, CI run of 9148e9c). Its count at
+(model_inl bench, CI run of f7adf72). Its count at
 zero skew is 32 at every corner. The figure shows the INL at each code.
 
 .. image:: model_inl.png
@@ -326,10 +318,10 @@ zero skew is 32 at every corner. The figure shows the INL at each code.
 Integrator noise is estimated from .noise of one integrator between pulses
 (noise bench), since ngspice's devices are silent in transient and it has
 no periodic noise analysis. The noise at one comparator input, integrated
-from 10 kHz to 1 GHz, reads 180, 146 and 215 uV rms at tt, ss_cold and
+from 10 kHz to 1 GHz, reads 190, 159 and 223 uV rms at tt, ss_cold and
 ff_hot. Taken as independent on both inputs and referred through the leg's
-step, this is an input noise of about 105, 115 and 92 ps rms on each decision
-(CI run of 9148e9c), or 0.05 to 0.06 count on the conversion's end state.
+step, this is an input noise of about 112, 126 and 95 ps rms on each decision
+(CI run of f7adf72), or 0.05 to 0.06 count on the conversion's end state.
 The estimate does not cancel vcm's share, which is common to both inputs.
 
 The model does not yet carry three effects seen in block simulations: the
@@ -337,7 +329,7 @@ tau of each path follows its select pattern, the comparator reads the
 integrators through its sense networks before they have fully settled, and
 each dout edge leaves about 0.2 mV on the sense inputs. Together they are
 estimated at up to 0.2 count, and they are the likely cause of the model's
-one-count gaps at ss_cold and ff_hot.
+one-count gap at ss_cold and -0.8 ns.
 
 7. Zero-skew offset
 ===================
@@ -346,7 +338,7 @@ The zero-skew offset is the skew at which the integrators' net charge over
 16 clocks is zero, with the bit alternating. The limit is 50 ps on
 \|mean\| + 3 sigma over 20 fixed-seed mismatch samples, at every corner. The
 macro has no trim. The following table gives the offset bench's figures
-from the CI run of cb53b51 (extracted core, seeds 1 to 20).
+from the CI run of f7adf72 (extracted core, seeds 1 to 20).
 
 .. list-table::
    :header-rows: 1
@@ -358,34 +350,41 @@ from the CI run of cb53b51 (extracted core, seeds 1 to 20).
      - \|mean\| + 3 sigma
      - Status
    * - tt
-     - -2.1 ps
-     - 12.6 ps
-     - 39.8 ps
+     - -1.4 ps
+     - 9.6 ps
+     - 30.3 ps
      - met
    * - ss_cold
-     - -3.1 ps
-     - 16.4 ps
-     - 52.2 ps
-     - fails, pending
+     - -2.0 ps
+     - 12.4 ps
+     - 39.0 ps
+     - met
    * - ff_hot
-     - +7.5 ps
-     - 35.6 ps
-     - 114.3 ps
-     - fails, pending; 19 samples, sample 17 stopped
+     - -2.8 ps
+     - 9.0 ps
+     - 29.8 ps
+     - met
 
-At ss_cold 40 samples read 46.4 ps, and seeds 21 to 40 alone 44.4 ps
-(sweeps/results.md). At ff_hot the samples spread from -59.6 to +94.5 ps,
-and the detector before the change of doc/failures.rst 1.22 gave the same
-spread on the seeds run beside it. The cause of the ff_hot spread is not
-found, and the bench's tolerance has not been shown converged there. At
-ss_cold the op-amps, the multiplexers and the detector each give 6 to
-10 ps of sigma (schematics, one block's mismatch at a time).
+At ff_hot the row read 114.3 ps (CI run of cb53b51) while each leg's dump
+NAND fired at the pulse's leading edge and fought the drive, by an amount
+that the threshold spread of a few of the leg's inverters set. pulseb now
+closes that NAND first (doc/failures.rst 1.23). The six widest ff_hot
+samples at a tenfold tighter tolerance move the figure to 30.0 ps. With mismatch in one block at a time, before the op-amp's
+fold sinks were enlarged, the op-amps gave 8.3 ps of the sigma at ff_hot, the
+paths 6.0 ps, the detector 3.9 ps, the bias block 3.8 ps and the legs
+3.2 ps. Each leg moves the offset by 3.4 to 4.6 ps per mV of its op-amp's
+offset, because its far end returns from vcm to the virtual ground after
+every dump. The legs' own share is also held by the leg_pair_offset row,
+two legs from one driver into ideal virtual grounds, which reads 3.2, 6.1
+and 3.0 ps of sigma at tt, ss_cold and ff_hot. At ss_cold that is 19.6 ps at
+3 sigma against its 15 ps bound, and the row stands unmet in the pending
+list (doc/failures.rst 1.23).
 
 8. Layout
 =========
 
 The core is drawn in Magic from the kit's device generators and measures
-66,014 um2 on its extracted layout (CI run of 9148e9c). Its eight leaves are
+66,767 um2 on its extracted layout (CI run of f7adf72). Its eight leaves are
 clean in DRC and LVS, and the core is clean as a whole. The following table
 gives each leaf's area and the figures of its own rows, all from the
 extracted layout in the same run.
@@ -398,8 +397,8 @@ extracted layout in the same run.
      - Area (um2)
      - Layout figure (extracted)
    * - ocast_opamp, two placed
-     - 2,578
-     - DC gain 73.1 dB at ff_hot, worst
+     - 3,192
+     - DC gain 69.2 dB, worst
    * - ocast_comparator
      - 2,472
      - offset +0.019, +0.013 and +0.023 mV and decision 13.9, 16.0 and
@@ -414,8 +413,8 @@ extracted layout in the same run.
      - 2,251
      - break before join 2.5 ns at ff_hot, worst
    * - ocast_leg, two placed
-     - 2,051
-     - residual charge -0.70 fC at ff_hot, worst
+     - 2,147
+     - residual charge -0.36 fC, worst
    * - ocast_vcm
      - 2,927
      - divider ratio 0.2843 to 0.2847
@@ -427,9 +426,9 @@ The comparator's input pair stands in common-centroid order and its two
 halves, latch included, are mirror images about one axis. Both op-amps,
 both legs and both reset leaves are one drawing each, placed mirrored about
 the core's axis, and the two integrating capacitors stand side by side in
-common-centroid order. The macro extracts as 469 PSP devices through
+common-centroid order. The macro extracts as 483 PSP devices through
 ocast_analog, bench fixtures left out (conversion bench, CI run of
-9148e9c).
+f7adf72).
 
 .. image:: ocast_core.png
 
@@ -443,7 +442,7 @@ held through ready, restarts before ready falls and rst_n at 28 points,
 and reads 0 mismatches over 44,292 compared clock edges in 256 cases. A
 reset test starts three controllers from unknown state and finds no
 unknown output after reset (logic and logic_reset benches, CI run of
-9148e9c). Two behaviours are worth noting
+f7adf72). Two behaviours are worth noting
 for firmware. A start pulse that spans exactly one rising edge of clk1
 releases power-down for one clock and powers down again. A pulse on rst_n
 while start is held starts a new conversion.
@@ -451,7 +450,7 @@ while start is held starts a new conversion.
 The stock OpenROAD flow places and routes the controller at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 %
 derate. The results are listed in the following table (flow bench, CI run
-of 9148e9c).
+of f7adf72).
 
 .. list-table::
    :header-rows: 1
@@ -480,11 +479,11 @@ script prints this exclusion on every run.
 The delay cells' tau follows the clock duty, because each edge kicks the
 starving device's bias and the bias recovers over about 100 ns. With clk1
 at 40 % and clk2 at 60 % duty the two paths' tau differ by 34 to 54 ps at
-the three corners, which offsets the count by 16 times that gap over tau.
-The first count after release then errs by -1.65 count at ff_hot (wake
-bench, CI run of 9148e9c), against 1.5. This row stands unmet in the
-pending list until the delay cell is redesigned.
+the three corners (path bench, schematic), which offsets the count by 16
+times that gap over tau. The first count after release errs by -1.19 count
+at tt, -0.07 at ss_cold and -0.66 at ff_hot (wake bench, CI run of
+f7adf72), within the 1.5 count of the wake_count row.
 
-The zero-skew offset misses its 50 ps at ss_cold by 2.2 ps on the seeds
-that CI runs, and at ff_hot by far (section 7). Both stand unmet in the
-pending list.
+The two legs' own share of the offset reads 19.6 ps at 3 sigma at ss_cold,
+against the 15 ps of the leg_pair_offset row (section 7). It stands unmet
+in the pending list.

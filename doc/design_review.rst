@@ -430,7 +430,7 @@ delay cell and the cost of CI and stay open.
      - The layout line budget counted the Python steps.
      - Moderate
      - The 1,000-line bound counts the Tcl scripts, which hold
-       988 lines (layout/*.tcl and layout/cells/*.tcl).
+       990 lines (layout/*.tcl and layout/cells/*.tcl).
      - wc -l of the Tcl scripts
 
 
@@ -438,7 +438,7 @@ delay cell and the cost of CI and stay open.
 ==============
 
 The offset row was run at every corner, since it names none. The following
-table lists the one finding.
+table lists the findings.
 
 .. list-table::
    :header-rows: 1
@@ -454,4 +454,11 @@ table lists the one finding.
      - Moderate
      - Wider detector timing devices, 52.2 ps at ss_cold. Three attempts
        in doc/failures.rst 1.22.
-     - offset row at every corner, pending at ss_cold and ff_hot
+     - offset row at every corner, pending at ss_cold
+   * - R46
+     - At ff_hot the dump NAND fired at each leading edge. The offset read
+       114 ps.
+     - Serious
+     - pulseb closes the NAND, and the op-amp's fold sinks are four times
+       larger. 29.8 ps (doc/failures.rst 1.23).
+     - leg_pair_offset, offset at ff_hot

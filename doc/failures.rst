@@ -550,6 +550,73 @@ The widest shares left are the op-amps, the multiplexers and the detector,
 ss_cold on every seed set. The row stays pending at ss_cold with the first
 attempt's figure.
 
+1.23 Dump at the leading edge, and the op-amp offset each leg carries
+----------------------------------------------------------------------
+
+The CI run of cb53b51 read the offset row at ff_hot as 114.3 ps over 19
+samples. The leg timer charges from the first inverter (section 1.16), so at
+every leading edge it rose two stages before the drive gate fell, and the
+two-input dump NAND (timer and driveb) fired. At ff_hot the dump gate
+reached 0.95 V while the drive was on (0.40 V at tt), and the dump device
+fought the drive through most of a short pulse. The charge that fight took
+turned on the race between the timer and the drive chain, so the
+threshold spread of a few inverters moved it by tens of picoseconds of
+pulse, and more at 85 C, where the dump device turns on further. The leg
+pair bench (benches/leg_pair.sp, both legs from one driver into ideal
+virtual grounds) read an offset sigma of 24.0 ps at ff_hot, 8.2 ps at
+ss_cold and 3.8 ps at tt on the extracted leg (signoff sim, 20 samples).
+
+pulseb is now a third input of the dump NAND, in the stack between driveb
+and timer, with its own PMOS to avdd. It falls before the timer can rise,
+so the NAND stays closed at the leading edge, and driveb, the last input to
+rise after a pulse, still starts the dump. The dump gate then peaks at
+0.15 V during the drive. The leg pair bench reads 3.0 ps at ff_hot,
+6.1 ps at ss_cold and 3.2 ps at tt (extracted, 20 samples), the leg's
+residual charge at most 0.24 fC, and the offset bench at ff_hot 49.7 ps
+(mean -5.5 ps, sigma 14.7 ps). The same 20 samples at reltol 1e-5 and
+trtol 7 read 50.9 ps, so that circuit sat at the row's limit.
+
+With mismatch in one block at a time, the offset bench at ff_hot then read
+a sigma of 8.3 ps from the op-amps, 6.0 ps from the paths, 3.9 ps from the
+detector, 3.8 ps from the bias block and 3.2 ps from the legs (20 samples
+each, 19 for the paths, where one stopped). Each leg's far end is dumped to
+vcm and then rests on its virtual ground, so every pulse draws the far
+end's and the line's capacitance times the op-amp offset from the virtual
+ground. On the extracted leg with an ideal virtual ground, one leg moves
+the offset by 3.4 ps per mV of virtual-ground offset at ff_hot, 3.9 ps at tt
+and 4.6 ps at ss_cold. Of this, the far end's 8.6 fF of wiring gives 0.35 ps
+per mV at ff_hot and 1.0 ps per mV at ss_cold, and the dump's length almost
+nothing (a timer three times faster moved it by 0.14 ps per mV). The extracted op-amp's
+offset read 1.5 mV sigma at ff_hot over 40 seeds, 1.67 mV with mismatch in
+the fold sinks alone and 0.71 mV in every other device.
+
+The fold sinks XM8 and XM9 now have four times the area at the same W/L,
+17.6 um by 4 um in four fingers. On the schematic the op-amp's offset sigma
+at ff_hot goes from 2.1 to 1.3 mV on the same 40 seeds, and on the drawing
+the sinks' own share goes from 1.67 to 1.12 mV. The offset bench at ff_hot
+reads 29.8 ps (mean -2.8 ps, sigma 9.0 ps, signoff sim, 20 samples), and
+the six widest samples at reltol 1e-5 move it to 30.0 ps. The extracted
+samples are not paired with those before, since the sinks' fingers are
+new devices. A sink design of this size was tried on the ss_cold offset
+before (section 1.22, third attempt) and read no gain there, on draws
+that were not paired either. With both changes the CI run of f7adf72 read
+the offset row at 30.3, 39.0 and 29.8 ps at tt, ss_cold and ff_hot, so the
+row is met at every corner. The same run read wake_count at -0.66 count at
+ff_hot, against -1.65 before, and count errors within 0.98 count at every
+corner.
+
+At ss_cold the leg pair bench still reads a sigma of 6.1 ps, 19.6 ps at
+3 sigma against the 15 ps bound of leg_pair_offset. On the schematic (20 seeds, mismatch in one
+group at a time) the resistor segments give 3.0 ps, the dump device 2.8 ps,
+the input inverter 2.4 ps and the other sequencer gates 0.5 to 1.6 ps each.
+Two changes were tried on the schematic with every device drawing the same
+numbers. A dump device 0.2 um long took the pair's sigma from 5.5 to
+4.6 ps, and with the input inverter also 0.2 um long at 1.5 times the width
+it read 4.1 ps, at 3.0 ps at tt and ff_hot. The input inverter is the
+detector's load, which that change raises by 2.3 times its gate area. Scaled
+to the drawing, 4.1 ps still gives about 14.5 ps against 15 ps, and neither
+change is drawn yet.
+
 2. Benches
 ==========
 
@@ -1074,3 +1141,16 @@ side by side, it took 651 s against 727 s, since the redraw carries 469 PSP
 devices against 531. The CI run of 9148e9c then ran every conversion, wake,
 swap and power-down run through at trtol 7 and took 45 minutes on the same
 machine.
+
+2.21 Offset samples stopped in a clock driver
+---------------------------------------------
+
+At trtol 15 one offset sample in about twenty stopped at ff_hot with a
+time step too small in a bench clock driver, between 2.3 and 3.9 us (sample
+17 of the CI run of cb53b51 at clk1, and sample 3 with the circuit of
+section 1.23 at the clk1 driver's inner node at 2.51 us). That sample read
+-6.68 ps at trtol 7, -6.72 ps at reltol 1e-5 and trtol 7, and -7.91 ps at
+trtol 15 with a 3 fF load on the driver's inner node. The offset bench now
+runs at trtol 7, where all twenty samples at ff_hot ran through. They took
+9.6 minutes on eight cores, and the same circuit at trtol 15 took 9.7
+minutes with one sample stopped early, neither run alone on the machine.

@@ -14,10 +14,11 @@ and down pulses switch rppd resistors from avdd into the virtual grounds of
 two integrators held near 0.35 V, so the pulse current does not follow the
 integrator outputs. Between pulses each resistor's far end first dumps its
 own charge to vcm and then rests on its op-amp's inverting input, so the
-resistor's capacitance does not empty into the integrator. While the far
-end sits on vcm the op-amp's offset drives a small current through the
-resistor, the largest share of any one block in the zero-skew offset at
-ss_cold.
+resistor's capacitance does not empty into the integrator. When the far end
+moves from vcm to the inverting input, the far end's and the line's
+capacitance take the op-amp's offset times their value from the virtual
+ground, so each leg moves the zero-skew offset by 3.4 to 4.6 ps per mV of
+op-amp offset. The op-amp's fold sinks are sized for that.
 
 ## 1. Block diagram
 
@@ -55,9 +56,9 @@ vcm divider (ocast_vcm), the start-up timer (ocast_timer) and the comparator
 ## 2. Results
 
 The table lists the figures of the sign-off run of this design, `.ci/run`
-on a clean clone of commit 9148e9c, which took 45 minutes on eight cores
-sharing 32 MiB of last-level cache and ended SIGNOFF OPEN with wake_count
-alone unmet. Each conversion ran the model's block simulations beside it.
+on a clean clone of commit f7adf72, which took 55 minutes on eight cores
+sharing 32 MiB of last-level cache and ended SIGNOFF OPEN with
+leg_pair_offset alone unmet. Each conversion ran the model's block simulations beside it.
 Every bench that holds the core simulates the extraction of its eight drawn
 leaves (op-amp, leg, reset switches, capacitor pair, sense networks,
 divider, start-up timer and comparator) and the schematics of the blocks
@@ -67,88 +68,85 @@ Those figures are marked extracted. Counts are count errors against
 
 | Row | Limit | Corners | Result (extracted core) | Status |
 |---|---|---|---|---|
-| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.30, +0.13, 0.00, -0.15, -0.41 | met |
-| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.30 to -0.41, ss_cold +0.99 to -1.12, ff_hot +1.17 to -1.26 | met |
+| count_typical | within 1.5 count | tt, -0.8 to +0.8 ns | +0.31, +0.13, 0.00, -0.16, -0.42 | met |
+| count_corners | within 1.5 count | all, -0.8, 0, +0.8 ns | tt +0.31 to -0.42, ss_cold +0.98 to -0.14, ff_hot +0.17 to -0.26 | met |
 | swap_sum | 63 to 65 | tt, 0.4 ns | 64 (45 and 19) | met |
-| offset | \|mean\| + 3 sigma within 50 ps | tt, ss_cold, ff_hot, 20 samples | CI run of cb53b51: tt 39.8 ps (mean -2.1, sigma 12.6), ss_cold 52.2 ps (mean -3.1, sigma 16.4), ff_hot 114.3 ps over 19 samples (mean +7.5, sigma 35.6), sample 17 stopped | met at tt, unmet at ss_cold and ff_hot, pending |
-| supply_current | at most 130 uA | tt | 107.7 uA | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.786 uA | met |
+| offset | \|mean\| + 3 sigma within 50 ps | tt, ss_cold, ff_hot, 20 samples | tt 30.3 ps (mean -1.4, sigma 9.6), ss_cold 39.0 ps (mean -2.0, sigma 12.4), ff_hot 29.8 ps (mean -2.8, sigma 9.0) | met |
+| supply_current | at most 130 uA | tt | 113.2 uA | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.846 uA | met |
 | wake_repeat | within 1 count | all | 0 at every corner | met |
 | wake_ready | at most 8.5 us | all | 7.96 us | met |
-| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.20, ss_cold -0.08, ff_hot -1.65 | unmet at ff_hot, pending (tau follows the clock duty) |
-| opamp_pm | at least 50 degrees | all | tt 78.8, ss_cold 88.2, ff_hot 67.8 | met |
-| startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | tt 0.60, ss_cold 0.70, ff_hot 0.50 | met |
-| leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.37 fC | met |
-| leg_pulse_min (own row) | at least 200 ps | all | tt 405, ss_cold 668, ff_hot 276 (CI run of cb53b51) | met |
+| wake_count (own row) | within 1.5 count | all, 40 % and 60 % duty | tt -1.19, ss_cold -0.07, ff_hot -0.66 | met |
+| opamp_pm | at least 50 degrees | all | tt 81.9, ss_cold 92.3, ff_hot 69.9 | met |
+| startup_settle (own row) | at most 1.0 us, vcm, outputs and delay biases | all | 0.498 at every corner | met |
+| leg_residual (own row) | at most 1 fC | tt, 20 samples | 0.17 fC | met |
+| leg_pair_offset (own row) | \|mean\| + 3 sigma within 15 ps | tt, ss_cold, ff_hot, 20 samples | tt 9.9 ps, ss_cold 19.6 ps, ff_hot 9.0 ps | unmet at ss_cold, pending |
+| leg_pulse_min (own row) | at least 200 ps | all | tt 405, ss_cold 669, ff_hot 276 | met |
 | model_agreement | within 1 count | tt, five skews | count_gap 0 at every skew (model 6, 19, 32, 45, 58) | met |
 | comparator_offset (own row) | within 0.1 mV | all | tt +0.019, ss_cold +0.013, ff_hot +0.023 mV | met |
-| circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt +0.10 and -0.05, ss_cold +0.08 and -0.01, ff_hot +0.26 and -0.20 (model) | met |
+| circuit_share (own row) | within 0.6 count | all, plus and minus 0.8 ns | tt +0.01 and +0.015, ss_cold +0.035 and 0.00, ff_hot +0.025 and +0.03 (model) | met |
 | model_zero (own row) | 31 to 33 | all | 32 at every corner (model) | met |
-| model_inl (stretch) | at most 0.5 count | all | tt 0.083, ss_cold 0.063, ff_hot 0.154 (model) | met |
+| model_inl (stretch) | at most 0.5 count | all | tt 0.036, ss_cold 0.048, ff_hot 0.026 (model) | met |
 | logic_bench | 0 failures | one | 0 over 44,292 clock edges | met |
 | logic_reset | 0 unknown outputs | one | 0 | met |
 | flow_violations | 0 | slow and fast | 0 (density rules left to chip assembly) | met |
 | flow_setup, flow_hold | at least 0 ns | slow and fast | 8.620 ns setup (slow), 0.111 ns hold (fast) | met |
 | flow_derate | at least 5 % | slow and fast | 5 % | met |
 
-The CI run of cb53b51 widened the detector's timing devices
-(doc/failures.rst 1.22) and ran the offset row at every corner. It ended
-SIGNOFF OPEN with offset and wake_count unmet after 6,867 s on eight cores,
-which it shared throughout with 8 to 16 other ngspice runs, so that time is
-no measure of a CI run alone. Its 60 offset runs summed to 29,142 s there.
-Its offset and leg_pulse_min figures stand in the table. Of the other rows,
-which it also met, the power-down current read 0.827 uA against 0.786, the
-converting current 108.8 uA against 107.7, the count errors stayed within
-0.99 count, the three planted faults were caught, and wake_count read -1.66
-at ff_hot against -1.65. The offset row misses at ss_cold by 2.2 ps on the
-seeds that CI runs, and at ff_hot its samples spread from -59.6 to +94.5 ps,
-which the detector before this change showed too on the 14 seeds run beside
-it, and whose cause is not found.
+The leg's dump NAND now closes at each pulse's leading edge and the op-amp's
+fold sinks have four times their area (doc/failures.rst 1.23). The offset
+row read 114.3 ps at ff_hot and 52.2 ps at ss_cold before these changes,
+in the CI run of cb53b51, and wake_count -1.66 count at ff_hot. The
+leg_pair_offset row drives both legs from one driver into ideal virtual
+grounds, so that only the legs' own mismatch reaches it. It reads a sigma
+of 3.2, 6.1 and 3.0 ps at tt, ss_cold and ff_hot, against 3.8, 8.2 and
+24.0 ps before, and misses its 15 ps at ss_cold. The converting current
+rose from 108.8 to 113.2 uA with the longer sinks. The offset bench now
+runs at trtol 7, since at trtol 15 one sample in about twenty stopped in a
+bench clock driver at ff_hot.
 
-In the run of 9148e9c the planted circuit fault bias_clamp_phase
-(tests/faults) was caught by startup_settle at 3.10 us at every corner, the
-detector fault pfd_up_stage by model_zero with the model's count at zero
-skew moved to 35 at tt, 36 at ss_cold and 34 at ff_hot, and the controller
-fault ctrl_settle_short by logic_bench with 24,180 failures. Over the run
-tau read 970 to 975 ps at tt, 982 to 987 ps at ss_cold and 937 to 943 ps at
-ff_hot, the lowest integrator output was 0.168 V (ss_cold, zero skew), and
-the counts at minus and plus 0.8 ns were 6 and 58 at tt, 7 and 57 at ss_cold
-and 6 and 58 at ff_hot. The model counted 6 against 7 at ss_cold and -0.8
-ns, 5 against 6 at ff_hot and -0.8 ns and 59 against 58 at ff_hot and +0.8
-ns, where count_gap is printed and gates nothing. Every conversion printed
-469 PSP devices in the extracted macro.
+In the same run the planted circuit fault bias_clamp_phase (tests/faults)
+was caught by startup_settle at 3.10 us at every corner, the detector
+fault pfd_up_stage by model_zero with the model's count at zero skew moved
+to 34 to 36 at the three corners, and the controller fault
+ctrl_settle_short by logic_bench with 24,180 failures. Over the run
+tau read 969 to 975 ps at tt, 981 to 988 ps at ss_cold and 939 to 942 ps at
+ff_hot, the lowest integrator output was 0.157 V (ss_cold, zero skew), and
+the counts at minus and plus 0.8 ns were 6 and 58 at tt, 7 and 58 at ss_cold
+and 5 and 59 at ff_hot. The model counted every conversion as the
+transistors did but one, 6 against 7 at ss_cold and -0.8 ns, where
+count_gap is printed and gates nothing. Every conversion printed 483 PSP
+devices in the extracted macro.
 
-The wake_count row misses at ff_hot because the delay cells' tau follows
-the clock duty. With clk1 at 40 % and clk2 at 60 % the path bench reads a
-gap between tau1 and tau2 of 47.8 ps at tt, 34 ps at ss_cold and 54 ps at
-ff_hot (schematic of the paths, outside CI), against under 1 ps at equal
-duty, and the wake bench's paths read 965 and 905 ps at ff_hot in the run
-of 4f1b85b. Four attempts at a fix are recorded in doc/failures.rst (1.18).
-The fourth, a cell with a balanced dummy, met the row at ff_hot but
-widened the offset row's spread to -58.3 ps, so the row stays in
-signoff/pending.
+The delay cells' tau follows the clock duty. With clk1 at 40 % and clk2
+at 60 % the path bench reads a gap between tau1 and tau2 of 47.8 ps at tt,
+34 ps at ss_cold and 54 ps at ff_hot (schematic of the paths, outside CI),
+against under 1 ps at equal duty, which the wake_count row sees as an
+offset of the first count after release. That row read -1.66 count at
+ff_hot before the leg's dump NAND was closed at the leading edge
+(doc/failures.rst 1.23) and reads -0.66 count now. Five delay cells
+without the duty term are recorded in doc/failures.rst (1.18), and
+none is in the circuit.
 
 The drawn cells are checked one configuration each in the same run. Every
 one ended SIGNOFF PASS with DRC and LVS clean, with the figures below.
 
 | Configuration | Area (um2) | Row | Result (extracted) |
 |---|---|---|---|
-| ocast_opamp | 2,578 | opamp_dc_gain, at least 60 dB | 73.1 dB at ff_hot, worst |
+| ocast_opamp | 3,192 | opamp_dc_gain, at least 60 dB | 69.2 dB, worst |
 | ocast_comparator | 2,472 | comparator_decision, at most 18.5 ns | 17.2 ns at ff_hot, worst |
 | ocast_sense | 1,495 | sense_time_constant, 15 to 26 ns | 16.6 to 24.1 ns |
 | ocast_capacitors | 12,285 | cap_pair_ratio, 0.995 to 1.005 | 1.0002 at every corner |
 | ocast_reset | 2,251 | reset_break_before_join, at least 1 ns | 2.5 ns at ff_hot, worst |
-| ocast_leg | 2,051 | leg_residual_charge, within 1 fC | -0.70 fC at ff_hot, worst |
+| ocast_leg | 2,147 | leg_residual_charge, within 1 fC | -0.36 fC, worst |
 | ocast_vcm | 2,927 | vcm_divider_ratio, 0.28 to 0.29 | 0.2843 to 0.2847 |
 | ocast_timer | 2,072 | timer_window, 400 to 1000 ns | 518 to 781 ns |
-| ocast_core | 66,014 | core_reset_level, at most 5 mV | 0.15 mV, worst |
+| ocast_core | 66,767 | core_reset_level, at most 5 mV | 0.62 mV, worst |
 
 The planted layout fault opamp_miller_plate (tests/faults) was caught by
 LVS in the ocast_opamp configuration. Outside CI, `signoff sim` of the leg
-bench on the redrawn leg over 20 seeds at tt read residuals of 0.16 to
-0.38 fC, against 0.19 to 0.52 fC on the drawing before. The 20-seed runs at
-ss_cold and ff_hot, which read at most 0.35 and 0.41 fC on the drawing
-before, were not repeated on the redraw.
+bench on the present leg over 20 seeds read residuals of at most 0.21,
+0.24 and 0.12 fC at tt, ss_cold and ff_hot.
 
 ## 3. Layout
 
@@ -157,7 +155,7 @@ layout/draw.tcl, which `make layout` runs. Each leaf has a script of its own
 in layout/cells/ that places every device and draws every wire at the
 coordinates it states, and layout/lib.tcl keeps only the device, via,
 wire, pin and label helpers. No script reads a schematic, assigns tracks or
-searches for a route. The Tcl scripts hold 988 lines together.
+searches for a route. The Tcl scripts hold 990 lines together.
 
 The comparator's input pair stands in common-centroid order, inm inp inp
 inm on the left and its mirror on the right, and the two halves of the
@@ -167,9 +165,8 @@ both legs and both reset leaves are one drawing each, placed mirrored about
 the core's axis, and the two integrating capacitors stand in common-centroid
 order. Devices take few, wide fingers where the matching allows, chosen from
 the schematic at every corner before drawing, so the macro extracts as
-469 PSP devices through ocast_analog (531 before). The core measures
-66,014 um2 (137,065 before), both in the CI run of 9148e9c. The figure
-shows it.
+483 PSP devices through ocast_analog. The core measures 66,767 um2, both
+in the CI run of f7adf72. The figure shows it.
 
 ![OCAST core layout](doc/ocast_core.png)
 
@@ -189,7 +186,9 @@ conversions at plus and minus 0.8 ns, the path and comparator benches over
 20 seeds, the offset bench over 40 seeds at ss_cold, and conversions at
 plus and minus 0.8 ns at the CI tolerance and at one ten times tighter. The
 crossings, corners, offset, seeds and tolerance sweeps were run for the
-figures here, on the extracted core where a bench holds it.
+figures here, on the extracted core where a bench holds it. Every sweep
+recorded there predates the leg and op-amp changes of doc/failures.rst
+1.23 and was not run again on them.
 The 20-sample conversions were not run, and stand in signoff/pending. The
 conversions at plus and minus 0.9 ns (commit f357c48) erred by at most 1.34
 count at the three corners (ss_cold, +0.9 ns) and 1.10 count at the five
