@@ -99,12 +99,11 @@ XW19 decision 0 cparasitic c=8f
 * under 1 pA from the virtual grounds, about 0.6 fC over the sixteen clocks,
 * and equally on both sides.
 
-* At trtol 15 one sample in twenty stopped at ff_hot with a time step too
-* small in a clock driver, at 2.3 to 3.9 us, and at trtol 7 the same
-* sample ran through to within 1.2 ps of the same sample with a 3 fF load
-* on the driver's inner node at trtol 15. trtol 7 costs about a fifth more
-* time. Keep the 1 ns cap, since at 5 ns sample 11 stopped at 2.31 us with
-* a time step too small at pd.
+* At trtol 15 about one sample in twenty stopped at ff_hot with a time step
+* too small in a bench clock driver, between 2.3 and 3.9 us. At trtol 7 that
+* sample ran through and read within 0.04 ps of reltol 1e-5. Keep the 1 ns
+* cap, since at 5 ns sample 11 stopped at 2.31 us with a time step too small
+* at pd.
 .options method=trap reltol=1e-4 trtol=7 rshunt=1e12
 
 * Each integrator's charge is read as the voltage across its capacitor, 45 ns

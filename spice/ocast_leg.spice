@@ -69,19 +69,17 @@ XM9  driveb   early    avdd  avdd  sg13_lv_pmos w=8u   l=0.13u ng=2   $ drive ga
 * on vcm while the near end sits on vg, and the op-amp offset between them
 * drives current through the whole resistor: at 1.6 ns the leg moved 38 aC
 * per mV of offset and pulse, at 0.8 ns 25 aC.
-XM10 timer    pulseb   avdd  avdd  sg13_lv_pmos w=8u   l=0.13u ng=2   $ timer charge, from the early inverter
+XM10 timer    pulseb   avdd  avdd  sg13_lv_pmos w=8u   l=0.13u ng=2   $ timer charge, from the input inverter
 XM11 timer    driveb   avss  avss  sg13_lv_nmos w=0.9u l=1u    ng=1   $ timer discharge, sets the dump
 
 * dump = timer, drive off and pulse off. Its driver falls slowly, so the
 * dump device's channel charge leaves into vcm rather than onto the far end.
 
 * The timer rises one stage after pulseb falls and two before the drive gate
-* does. With only timer and driveb at the NAND, the dump fired at every
-* leading edge and fought the drive through most of a short pulse, and at
-* ff_hot its gate reached 0.95 V. How much charge that took turned on the
-* race, so the legs' pair offset read 24 ps sigma at ff_hot. pulseb falls
-* before the timer can rise, so as a third input it closes the NAND first,
-* and driveb, the last input to rise after a pulse, still sets the dump.
+* does, so a NAND of timer and driveb alone fires at every leading edge and
+* the dump fights the drive, by an amount that mismatch sets. pulseb falls
+* before the timer can rise, so as a third input it holds the NAND closed,
+* and driveb, the last input to rise after a pulse, still starts the dump.
 XM12 dumpb    driveb   nandmid avss sg13_lv_nmos w=4u   l=0.13u ng=2   $ dump NAND, last input next to the output
 XM23 nandmid  pulseb   nandlow avss sg13_lv_nmos w=6u   l=0.13u ng=2   $ dump NAND, closes at the leading edge
 XM13 nandlow  timer    avss  avss  sg13_lv_nmos w=6u   l=0.13u ng=2   $ dump NAND

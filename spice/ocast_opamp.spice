@@ -31,8 +31,8 @@ XM7  fold2    inp     tail   avdd  sg13_lv_pmos w=20u  l=2u    ng=2   $ input, a
 
 * The fold sinks' threshold mismatch was most of the input offset, and each
 * leg moves 3.4 to 4.6 ps of offset per mV of it (doc/failures.rst 1.23).
-* Four times the area at the same W/L takes the offset sigma from 2.1 to
-* 1.3 mV at ff_hot on the schematic.
+* At 17.6 by 4 um the schematic's offset sigma at ff_hot is 1.3 mV, against
+* 2.1 mV at 8.8 by 2 um.
 XM8  fold1    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, 3.5 uA, area for matching
 XM9  fold2    nbias   avss   avss  sg13_lv_nmos w=17.6u l=4u   ng=4   $ fold sink, as XM8
 XM10 mirror   cascode fold1  avss  sg13_lv_nmos w=4u   l=1u    ng=1   $ fold cascode

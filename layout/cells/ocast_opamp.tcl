@@ -16,7 +16,7 @@ ocast::mos XM5  sg13_lv_nmos 7.5 2.0  2 40.35  8.0    ;# sink reference diode
 foreach name {XM8 XM9} x {54.11 74.25} {ocast::mos $name sg13_lv_nmos 17.6 4.0 4 $x 8.0} ;# fold sinks, 3.5 uA
 foreach name {XM10 XM11} x {86.32 90.32} {ocast::mos $name sg13_lv_nmos 4.0 1.0 1 $x 8.0} ;# fold cascodes
 ocast::mos XM15 sg13_lv_nmos 28  2.0  4 98.39  8.0    ;# output sink, four fingers to track XM5
-ocast::mos XM21 sg13_lv_nmos 0.3 0.13 1 106.475 8.0    ;# output to avss
+ocast::mos XM21 sg13_lv_nmos 0.3 0.13 1 106.475 8.0   ;# output to avss
 ocast::mos XM16 sg13_lv_pmos 0.3 0.13 1 25.615 20.6   ;# bias gates to avdd
 ocast::mos XM3  sg13_lv_pmos 4.0 2.0  1 30.13  20.6   ;# reference feed, 2.5 uA
 ocast::mos XM1  sg13_lv_pmos 4.0 2.0  1 35.13  20.6   ;# bias diode, 2.5 uA
