@@ -1154,3 +1154,7 @@ trtol 15 with a 3 fF load on the driver's inner node. The offset bench now
 runs at trtol 7, where all twenty samples at ff_hot ran through. They took
 9.6 minutes on eight cores, and the same circuit at trtol 15 took 9.7
 minutes with one sample stopped early, neither run alone on the machine.
+Run side by side on the same eight cores, two ff_hot samples took 3.5
+minutes with this circuit at trtol 7 against 2.9 minutes with the circuit
+of cb53b51 at trtol 15, about a fifth more, with the trtol change and the
+larger devices not told apart.
